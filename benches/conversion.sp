@@ -1,0 +1,40 @@
+jarrah_quad conversion gain, rf at -40 dBm available
+.include fixture.spice
+.include ../cells/jarrah_quad.spice
+
+vdd vdd 0 {vdd}
+vpd pd_src 0 0
+rpd pd_src pd 1k
+xrf rf_p rf_n 0 jq_rf_source emf=12.65m freq=433.92meg
+xlo lo_p lo_n 0 jq_lo_source amp=0.2 freq=429.92meg
+xdut vdd 0 pd rf_p rf_n lo_p lo_n if_p if_n jarrah_quad
+xload if_p if_n jq_if_load
+
+.tran 20p 1.5u 0 20p
+.save v(if_p) v(if_n) v(xdut.out_p) v(xdut.out_n) i(vdd)
+
+* the window holds exactly four if periods, and 1 us of lo is nearly whole too
+.control
+run
+linearize v(if_p) v(if_n) v(xdut.out_p) v(xdut.out_n) i(vdd)
+let start = 0.5u
+let first = floor((start - time[0]) / (time[1] - time[0]))
+let last = length(time) - 1
+let tw = time[first,last]
+let vif = v(if_p)[first,last] - v(if_n)[first,last]
+let vout = v(xdut.out_p)[first,last] - v(xdut.out_n)[first,last]
+let ivdd = i(vdd)[first,last]
+let phase = 2 * pi * 4e6 * tw
+let emf = 12.65e-3
+let if_amp = 2 * sqrt(mean(vif * cos(phase))^2 + mean(vif * sin(phase))^2)
+let out_amp = 2 * sqrt(mean(vout * cos(phase))^2 + mean(vout * sin(phase))^2)
+let if_gain_db = 20 * log10(if_amp / emf)
+let gain_db = 20 * log10(out_amp / emf)
+let idd_ma = -1e3 * mean(ivdd)
+let load_cm = mean(v(xdut.out_p)[first,last] + v(xdut.out_n)[first,last]) / 2
+echo "if_gain_db = $&if_gain_db"
+echo "gain_db = $&gain_db"
+echo "idd_ma = $&idd_ma"
+echo "load_cm_v = $&load_cm"
+.endc
+.end

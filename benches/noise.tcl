@@ -1,0 +1,301 @@
+# dsb noise figure estimate of jarrah_quad at one corner
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require jqmeasure 1.0
+
+set folder $env(SIGNOFF_DIR)
+set header $env(SIGNOFF_HEADER)
+set netlist $env(SIGNOFF_NETLIST)
+set vdd $env(SIGNOFF_VDD)
+set kelvin [expr {$env(SIGNOFF_TEMP) + 273.15}]
+
+set lo_frequency 429.92e6
+set emf 12.65e-3
+
+proc fail {text} {
+    puts stderr "noise bench: $text"
+    exit 1
+}
+
+# one deck in the run folder, with the corner's models and the cells
+proc simulate {name body} {
+    global folder header netlist root
+    set deck [file join $folder $name.sp]
+    set channel [open $deck w]
+    puts $channel "jarrah_quad noise bench, $name"
+    puts $channel ".include \"$header\""
+    puts $channel ".include \"$netlist\""
+    puts $channel ".include \"[file join $root benches fixture.spice]\""
+    puts $channel ".include \"[file join $root cells jarrah_quad.spice]\""
+    puts $channel ".options sparse"
+    puts $channel $body
+    puts $channel ".end"
+    close $channel
+    set log [file join $folder $name.log]
+    if {[catch {exec -ignorestderr ngspice -b $deck > $log 2>@1} message]} {
+        fail "ngspice failed on $name.sp: $message"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector} $line]} {
+            fail "$name.log: [string trim $line]"
+        }
+    }
+    return $text
+}
+
+# a value printed as "name = number", which must be there
+proc printed {text name} {
+    if {![regexp -line "^$name = (\\S+)" $text -> value] || ![string is double -strict $value]} {
+        fail "the run printed no $name"
+    }
+    return $value
+}
+
+# switch and transconductor devices, found in the schematics
+proc devices {cell model} {
+    global netlist
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+    set inside 0
+    set found {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+        } elseif {[string tolower [lindex $words 0]] eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [lindex $words 5] eq $model} {
+            lappend found [lrange $words 0 4]
+        }
+    }
+    if {![llength $found]} {
+        fail "no $model in $cell"
+    }
+    return $found
+}
+set nfet sky130_fd_pr__nfet_01v8
+set switches [devices jq_quad $nfet]
+set transconductors {}
+foreach device [devices jq_gm $nfet] {
+    if {[lindex $device 1] in {d_p d_n}} {
+        lappend transconductors $device
+    }
+}
+proc probe {path device quantity} {
+    return "@m.$path.[lindex $device 0].msky130_fd_pr__nfet_01v8\[$quantity\]"
+}
+
+set sources "vdd vdd 0 {vdd}
+vpd pd_src 0 0
+rpd pd_src pd 1k
+xrf rf_p rf_n 0 jq_rf_source emf=$emf freq=433.92meg
+xdut vdd 0 pd rf_p rf_n lo_p lo_n if_p if_n jarrah_quad
+xload if_p if_n jq_if_load"
+
+# lo slope, levels and conversion gain from a transient
+set text [simulate transient "$sources
+xlo lo_p lo_n 0 jq_lo_source amp=0.2 freq=429.92meg
+.tran 10p 1u 0 10p
+.save v(if_p) v(if_n) v(xdut.lo_gp) v(xdut.lo_gn) v(xdut.out_p) v(xdut.out_n)
+.control
+run
+linearize v(if_p) v(if_n) v(xdut.lo_gp) v(xdut.lo_gn) v(xdut.out_p) v(xdut.out_n)
+let vif = v(if_p) - v(if_n)
+let vgate = v(xdut.lo_gp) - v(xdut.lo_gn)
+let gp = v(xdut.lo_gp)
+let gn = v(xdut.lo_gn)
+let outp = v(xdut.out_p)
+let outn = v(xdut.out_n)
+set wr_singlescale
+set wr_vecnames
+wrdata [file join $folder transient.txt] vif vgate gp gn outp outn
+.endc"]
+set wave [jqmeasure::read_table [file join $folder transient.txt] -layout single]
+set times [dict get $wave scale]
+foreach name {vif vgate gp gn outp outn} {
+    set $name [dict get $wave vectors $name]
+}
+set gain [expr {[dict get [jqmeasure::tone $times $vif 4e6 0.5e-6 1e-6] amplitude] / $emf}]
+set edges [jqmeasure::crossing_slope $times $vgate 0.9e-6 1e-6]
+set slope [dict get $edges slope]
+
+# gate levels: crossing level at the crossings, high and low levels as the
+# 90th and 10th percentiles of each gate over the last 100 ns
+set levels {}
+foreach time [dict get $edges times] {
+    lappend levels [expr {([jqmeasure::interpolate $times $gp $time] + [jqmeasure::interpolate $times $gn $time]) / 2}]
+}
+set crossing [expr {[tcl::mathop::+ {*}$levels] / [llength $levels]}]
+set window {}
+foreach time $times value $gp {
+    if {$time >= 0.9e-6} {
+        lappend window $value
+    }
+}
+set window [lsort -real $window]
+set count [llength $window]
+set high [lindex $window [expr {int(0.9 * $count)}]]
+set low [lindex $window [expr {int(0.1 * $count)}]]
+set load_low [tcl::mathfunc::min {*}[lrange $outp end-5000 end] {*}[lrange $outn end-5000 end]]
+
+# gates held through 10 ohm at the levels of one lo state
+proc held {positive negative} {
+    return "xlo lo_p lo_n 0 jq_lo_source amp=0 freq=429.92meg
+vhold_p hold_p 0 $positive
+vhold_n hold_n 0 $negative
+rhold_p hold_p xdut.lo_gp 10
+rhold_n hold_n xdut.lo_gn 10"
+}
+
+# steady and mid-switching points
+set saves {}
+foreach device $switches {
+    lappend saves [probe xdut.xcore.xquad $device id] [probe xdut.xcore.xquad $device vds] [probe xdut.xcore.xquad $device vdsat]
+}
+foreach device $transconductors {
+    lappend saves [probe xdut.xcore.xgm $device vds] [probe xdut.xcore.xgm $device vdsat]
+}
+proc points {name positive negative} {
+    global sources saves folder
+    set lines {}
+    foreach quantity $saves {
+        lappend lines "print $quantity"
+    }
+    return [simulate $name "$sources
+[held $positive $negative]
+.control
+set filetype=ascii
+op
+[join $lines \n]
+noise v(if_p,if_n) v.xrf.vrf_p dec 40 1e5 1e9 1
+write [file join $folder $name.raw] noise1.all
+.endc"]
+}
+set steady_text [points steady $high $low]
+set mid_text [points mid $crossing $crossing]
+
+proc value {text quantity} {
+    set pattern [string map {\[ \\\[ \] \\\] . \\.} [string tolower $quantity]]
+    if {![regexp -line -nocase "^$pattern = (\\S+)" $text -> number]} {
+        fail "the operating point printed no $quantity"
+    }
+    return $number
+}
+
+# switch current and saturation margins
+set current 0.0
+set switch_margin Inf
+foreach device $switches {
+    set drain_current [value $steady_text [probe xdut.xcore.xquad $device id]]
+    set current [expr {$current + $drain_current}]
+    if {[lindex $device 2] eq "lo_gp"} {
+        set margin [expr {[value $steady_text [probe xdut.xcore.xquad $device vds]] - [value $steady_text [probe xdut.xcore.xquad $device vdsat]] - 0.1}]
+        set switch_margin [expr {min($switch_margin, $margin)}]
+    }
+}
+set switch_current [expr {$current / 2}]
+set gm_margin Inf
+foreach device $transconductors {
+    set margin [expr {[value $mid_text [probe xdut.xcore.xgm $device vds]] - [value $mid_text [probe xdut.xcore.xgm $device vdsat]]}]
+    set gm_margin [expr {min($gm_margin, $margin)}]
+}
+
+# one switching pair alone, fed with its operating current and held at the load level
+set pair {}
+foreach device $switches {
+    if {[lindex $device 3] eq "d_p"} {
+        lappend pair $device
+    }
+}
+set lines {}
+foreach device $pair {
+    lappend lines "let i_[lindex $device 0] = [probe xq $device id]"
+}
+set load_level [expr {([tcl::mathop::+ {*}[lrange $outp end-5000 end]] + [tcl::mathop::+ {*}[lrange $outn end-5000 end]]) / 10002.0}]
+set text [simulate sweep "isource_p 0 d_p $switch_current
+vout_p out_p 0 $load_level
+vout_n out_n 0 $load_level
+vgate_p gate_p 0 $crossing
+egate_p lo_gp gate_p differential 0 0.5
+egate_n lo_gn gate_n differential 0 -0.5
+vgate_n gate_n 0 $crossing
+vdifferential differential 0 0
+isource_n 0 d_n 0
+rsource_n d_n 0 1g
+xq d_p d_n lo_gp lo_gn out_p out_n 0 jq_quad
+.control
+dc vdifferential -0.6 0.6 0.005
+let vd = v(differential)
+let i_p = -i(vout_p)
+let i_n = -i(vout_n)
+set wr_singlescale
+set wr_vecnames
+wrdata [file join $folder sweep.txt] i_p i_n
+.endc"]
+set sweep [jqmeasure::read_table [file join $folder sweep.txt] -layout single]
+set pair_figures [jqmeasure::switch_pair [dict get $sweep scale] [dict get $sweep vectors i_p] [dict get $sweep vectors i_n]]
+set vx [dict get $pair_figures vx]
+set kappa [dict get $pair_figures kappa]
+
+# calibration resistor, open circuit, with its value from a 1 uA reading
+set text [simulate calibration "vdummy dummy 0 0 ac 1
+rdummy dummy 0 1k
+xcalibration calibration 0 0 sky130_fd_pr__res_high_po w=1.41 l=2
+xmeter meter 0 0 sky130_fd_pr__res_high_po w=1.41 l=2
+imeter 0 meter 1u
+.control
+set filetype=ascii
+op
+let ohms = v(meter) / 1u
+echo \"calibration_ohms = \$&ohms\"
+noise v(calibration) vdummy dec 40 1e5 1e9 1
+write [file join $folder calibration.raw] noise1.all
+.endc"]
+set calibration_ohms [printed $text calibration_ohms]
+
+set steady [dict get [jqmeasure::read_raw [file join $folder steady.raw]] 1]
+set mid [dict get [jqmeasure::read_raw [file join $folder mid.raw]] 1]
+set calibration [dict create plot [dict get [jqmeasure::read_raw [file join $folder calibration.raw]] 1] \
+    instance xcalibration resistance $calibration_ohms temperature_kelvin $kelvin]
+set groups {
+    xrf.rsrc_* source
+    xdut.xcore.xgm.* input
+    xdut.xbias.* input
+    xdut.xcore.xquad.* switch
+    rhold_* switch
+}
+set expected {
+    {xrf.rsrc_* 2}
+    {xdut.xcore.xload.* 2}
+    xdut.xcore.xgm.*
+}
+
+foreach {name if_frequency} {nf_dsb_db 4e6 nf_dsb_500k_db 0.5e6} {
+    set result [jqmeasure::noise_figure -steady $steady -mid $mid -gain $gain -vx $vx -kappa $kappa -slope $slope \
+        -expected_resistors $expected -calibration $calibration -groups $groups \
+        -lo_frequency $lo_frequency -rf_frequency [expr {$lo_frequency + $if_frequency}] -if_frequency $if_frequency \
+        -source_temp_kelvin $kelvin]
+    puts [format "%s = %.3f" $name [dict get $result nf_db]]
+    if {$if_frequency == 4e6} {
+        foreach term {rf_term if_steady_term if_mid_term switch_thermal_term switch_flicker_term} {
+            puts [format "%s = %.4f" $term [dict get $result $term]]
+        }
+        puts [format "window = %.4f" [dict get $result w]]
+    }
+}
+
+puts [format "conversion_gain_db = %.3f" [expr {20 * log10($gain)}]]
+puts [format "gate_slope_v_per_ns = %.3f" [expr {$slope * 1e-9}]]
+puts [format "vx_v = %.4f" $vx]
+puts [format "kappa = %.4f" $kappa]
+puts [format "gate_high_v = %.4f" $high]
+puts [format "gate_low_v = %.4f" $low]
+puts [format "gate_crossing_v = %.4f" $crossing]
+puts [format "switch_current_ma = %.4f" [expr {$switch_current * 1e3}]]
+puts [format "switch_saturation_margin_v = %.4f" $switch_margin]
+puts [format "gm_saturation_margin_v = %.4f" $gm_margin]
+puts [format "load_low_v = %.4f" $load_low]

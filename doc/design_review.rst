@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed twice by reading and hand calculation, before any
+simulation. The first round found DR1 to DR11 and the plan was changed to
+carry their fixes. The second round found SR1 to SR3 against the changed plan.
+Each finding is kept below with the run or test that covers it and its state
+in this release. A state names the run that showed it; "open" means that the
+covering bench or part does not exist yet, and such an item stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Constant-gm bias scales the load drop with 1/(mu R). At ss with low
+       resistors, 125 C and 1.62 V the drop reached 1.0 V and the buffer sinks
+       and Gm devices left saturation.
+     - serious
+     - Half of each Gm device's current is bled from vdd into the quad source
+       nodes. ss_hot is run with low resistors. Crossings are run outside CI.
+     - conversion bench at ss_hot (gain, function); crossing runs in the design
+       notes
+   * - DR2
+     - At ss_hot the conducting switch sat in triode through its on half-cycle
+       and lost 1 to 2 dB of gain.
+     - serious
+     - The bleed raises the load node. The gate high level is kept below the
+       lowest load node plus V_th - 0.1 V, with a shunt capacitor at each quad
+       gate dividing the swing.
+     - on-switch saturation margin printed by the noise bench at every corner;
+       gain row
+   * - DR3
+     - The gain budget was optimistic and left out the input coupling and
+       triode losses, so ss_hot fell below 6 dB.
+     - serious
+     - Each loss is a budget line. RL, R_deg and the bias resistor share one
+       res_high_po segment.
+     - gain and function rows at every corner
+   * - DR4
+     - A model taking a1 from a DC sweep cannot see the RF coupling, input
+       divider or output conductance and read up to 2.5 dB high.
+     - serious
+     - a3/a1 from a DC sweep through vgm, a1 and the input factor from .ac runs
+       of jq_core at the LO high level.
+     - model_gain row (model not built yet)
+   * - DR5
+     - Switch flicker noise weighted by w, as for white noise, read 10 to 30
+       times high.
+     - moderate
+     - Switch thermal parts weighted by w, flicker parts by (w/kappa)^2.
+     - estimator test with a flicker-only switch density
+   * - DR6
+     - A behavioural resistor is silent in .noise and would drop the loads and
+       degeneration from the noise figure without error.
+     - moderate
+     - The estimator fails when an expected resistor is missing or silent, or
+       when a calibration res_high_po differs from 4kTR by more than 10%.
+     - estimator tests with a resistor removed and a calibration resistor off
+   * - DR7
+     - Taking the final amplitude from the end of the wake run itself reported
+       a slow settle as a 2 us wake.
+     - serious
+     - Reference from a second analysis in the same deck, started from the
+       powered-up operating point. No figure unless the wake run ends within
+       0.2 dB of it.
+     - wake row; wake measurement test with a slow synthetic settle
+   * - DR8
+     - Starting the start-up bench from all nodes at vss let the loop start by
+       itself, so a missing start-up device passed.
+     - serious
+     - Start from the pd-high operating point. The start-up device's current is
+       printed at the end.
+     - bias_startup row; planted fault with the start-up device unconnected
+   * - DR9
+     - A coupling capacitor left at vdd under pd drove the quad gates to
+       -0.8 V or below at wake-up.
+     - moderate
+     - Limiter outputs rest low under pd, so the capacitors hold about 0 V.
+     - wake bench prints the lowest and highest quad-gate voltages
+   * - DR10
+     - The planted bias fault moved the Gm device into moderate inversion,
+       where IIP3 hardly moves, so the iip3 row could not catch it.
+     - moderate
+     - The circuit fault that must move a model figure is chosen and shown to
+       cross the iip3 or model_gain limit.
+     - faults check (model not built yet)
+   * - DR11
+     - vlo_dc as a switch V_GS plus a fixed drop did not track the Gm device's
+       own headroom need.
+     - moderate
+     - vlo_dc from stacked replicas at the same current densities, with the
+       margin carried in res_high_po by the same bias.
+     - Gm saturation margin at the crossing printed by the noise bench
+   * - SR1
+     - At ss_cold with high resistors the switch current is small and the half
+       bleed lets two -25 dBm tones starve each switch pair in turn, an IIP3
+       near -13 dBm that an unclipped cubic model would not show.
+     - serious
+     - See the state table below.
+     - iip3 row once the model exists; starvation margin from the core's DC
+       sweep
+   * - SR2
+     - Gain and LO leakage are required from the extracted core, but every deck
+       simulates the schematic, which holds no LO-to-RF coupling of the layout.
+     - serious
+     - The conversion and leakage decks simulate the extracted jq_core once it
+       is drawn. The noise bench stays on the schematic, which carries the
+       estimated wire capacitance.
+     - layout key of jq_core and its configuration of kind analog (layout not
+       drawn yet)
+   * - SR3
+     - A resistor bleed from vdd takes all the quad current when cold at high
+       supply, a case no CI corner holds.
+     - serious
+     - The resistor option is removed. The bleed is a pfet driven by vbleed and
+       mirrored from the Gm bias current.
+     - crossing run ff with high resistors at -40 C; conversion rows
