@@ -15,6 +15,7 @@ xload if_p if_n jq_if_load
 
 * the window holds exactly four if periods, and 1 us of lo is nearly whole too
 .control
+set num_threads=1
 run
 linearize v(if_p) v(if_n) v(xdut.out_p) v(xdut.out_n) i(vdd)
 let start = 0.5u

@@ -16,6 +16,7 @@ xload if_p if_n jq_if_load
 * with the emf at zero, each leg's voltage is the drop across its 100 ohm
 * resistor; the window holds exactly 43 lo periods
 .control
+set num_threads=1
 run
 linearize v(rf_p) v(rf_n)
 let flo = 429.92e6

@@ -28,7 +28,7 @@ proc simulate {name body} {
     puts $channel ".include \"[file join $root benches fixture.spice]\""
     puts $channel ".include \"[file join $root cells jarrah_quad.spice]\""
     puts $channel ".options sparse"
-    puts $channel $body
+    puts $channel [string map [list "\n.control\n" "\n.control\nset num_threads=1\n"] $body]
     puts $channel ".end"
     close $channel
     set log [file join $folder $name.log]
@@ -84,6 +84,29 @@ foreach device [devices jq_gm $nfet] {
     if {[lindex $device 1] in {d_p d_n}} {
         lappend transconductors $device
     }
+}
+# resistors of a cell, counted in the schematic: the .noise output must hold each
+proc resistor_count {cell} {
+    global netlist
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+    set inside 0
+    set count 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+        } elseif {[string tolower [lindex $words 0]] eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [lindex $words 4] eq "sky130_fd_pr__res_high_po"} {
+            incr count
+        }
+    }
+    if {!$count} {
+        fail "no load resistor in $cell"
+    }
+    return $count
 }
 proc probe {path device quantity} {
     return "@m.$path.[lindex $device 0].msky130_fd_pr__nfet_01v8\[$quantity\]"
@@ -204,34 +227,37 @@ foreach device $transconductors {
     set gm_margin [expr {min($gm_margin, $margin)}]
 }
 
-# one switching pair alone, fed with its operating current and held at the load level
-set pair {}
+# one switching pair in place: the whole macro at its operating point, the
+# gates swept differentially about the crossing level through 10 ohm, and
+# the drain currents of the pair on d_p summed a switch
+set pair_p {}
+set pair_n {}
 foreach device $switches {
-    if {[lindex $device 3] eq "d_p"} {
-        lappend pair $device
+    if {[lindex $device 3] ne "d_p"} {
+        continue
+    }
+    if {[lindex $device 1] eq "out_p"} {
+        lappend pair_p [probe xdut.xcore.xquad $device id]
+    } else {
+        lappend pair_n [probe xdut.xcore.xquad $device id]
     }
 }
-set lines {}
-foreach device $pair {
-    lappend lines "let i_[lindex $device 0] = [probe xq $device id]"
+if {![llength $pair_p] || ![llength $pair_n]} {
+    fail "the switch pair on d_p has no device on one of its outputs"
 }
-set load_level [expr {([tcl::mathop::+ {*}[lrange $outp end-5000 end]] + [tcl::mathop::+ {*}[lrange $outn end-5000 end]]) / 10002.0}]
-set text [simulate sweep "isource_p 0 d_p $switch_current
-vout_p out_p 0 $load_level
-vout_n out_n 0 $load_level
-vgate_p gate_p 0 $crossing
-egate_p lo_gp gate_p differential 0 0.5
-egate_n lo_gn gate_n differential 0 -0.5
-vgate_n gate_n 0 $crossing
-vdifferential differential 0 0
-isource_n 0 d_n 0
-rsource_n d_n 0 1g
-xq d_p d_n lo_gp lo_gn out_p out_n 0 jq_quad
+set text [simulate sweep "$sources
+xlo lo_p lo_n 0 jq_lo_source amp=0 freq=429.92meg
+vcm hold_cm 0 $crossing
+vdifferential hold_p hold_n 0
+rsplit_p hold_p hold_cm 10
+rsplit_n hold_n hold_cm 10
+rhold_p hold_p xdut.lo_gp 10
+rhold_n hold_n xdut.lo_gn 10
 .control
+save [join [concat $pair_p $pair_n] { }]
 dc vdifferential -0.6 0.6 0.005
-let vd = v(differential)
-let i_p = -i(vout_p)
-let i_n = -i(vout_n)
+let i_p = [join $pair_p { + }]
+let i_n = [join $pair_n { + }]
 set wr_singlescale
 set wr_vecnames
 wrdata [file join $folder sweep.txt] i_p i_n
@@ -268,11 +294,7 @@ set groups {
     xdut.xcore.xquad.* switch
     rhold_* switch
 }
-set expected {
-    {xrf.rsrc_* 2}
-    {xdut.xcore.xload.* 2}
-    xdut.xcore.xgm.*
-}
+set expected [list {xrf.rsrc_* 2} [list xdut.xcore.xload.* [resistor_count jq_load]] xdut.xcore.xgm.*]
 
 foreach {name if_frequency} {nf_dsb_db 4e6 nf_dsb_500k_db 0.5e6} {
     set result [jqmeasure::noise_figure -steady $steady -mid $mid -gain $gain -vx $vx -kappa $kappa -slope $slope \

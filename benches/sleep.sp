@@ -14,10 +14,12 @@ xload if_p if_n jq_if_load
 .save i(vdd) v(xdut.lo_gp) v(xdut.lo_gn)
 
 * the window holds 40 lo periods after the lo has run for 56 ns
-.meas tran idd_pd avg i(vdd) from={150n - 40/429.92meg} to=150n
-.meas tran gate_pp_pd pp v(xdut.lo_gp) from={150n - 40/429.92meg} to=150n
 .control
+set num_threads=1
 run
+let start = 150e-9 - 40 / 429.92e6
+meas tran idd_pd avg i(vdd) from=$&start to=150n
+meas tran gate_pp_pd pp v(xdut.lo_gp) from=$&start to=150n
 let idd_pd_ua = -1e6 * idd_pd
 echo "idd_pd_ua = $&idd_pd_ua"
 echo "gate_pp_pd_v = $&gate_pp_pd"

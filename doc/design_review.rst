@@ -11,13 +11,14 @@ covering bench or part does not exist yet, and such an item stands in
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 8 30 22
+   :widths: 5 27 7 24 18 19
 
    * - ID
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - State
    * - DR1
      - Constant-gm bias scales the load drop with 1/(mu R). At ss with low
        resistors, 125 C and 1.62 V the drop reached 1.0 V and the buffer sinks
@@ -27,6 +28,9 @@ covering bench or part does not exist yet, and such an item stands in
        nodes. ss_hot is run with low resistors. Crossings are run outside CI.
      - conversion bench at ss_hot (gain, function); crossing runs in the design
        notes
+     - Met at the four CI corners in the sign-off run (gain 6.6 dB and load
+       common mode 0.99 V at ss_hot). The crossings are not run yet and are
+       listed.
    * - DR2
      - At ss_hot the conducting switch sat in triode through its on half-cycle
        and lost 1 to 2 dB of gain.
@@ -36,6 +40,8 @@ covering bench or part does not exist yet, and such an item stands in
        gate dividing the swing.
      - on-switch saturation margin printed by the noise bench at every corner;
        gain row
+     - Margin positive at every corner in the sign-off run (0.04 V at ss_hot,
+       the smallest).
    * - DR3
      - The gain budget was optimistic and left out the input coupling and
        triode losses, so ss_hot fell below 6 dB.
@@ -43,6 +49,7 @@ covering bench or part does not exist yet, and such an item stands in
      - Each loss is a budget line. RL, R_deg and the bias resistor share one
        res_high_po segment.
      - gain and function rows at every corner
+     - Gain and function rows met at every corner in the sign-off run.
    * - DR4
      - A model taking a1 from a DC sweep cannot see the RF coupling, input
        divider or output conductance and read up to 2.5 dB high.
@@ -50,12 +57,14 @@ covering bench or part does not exist yet, and such an item stands in
      - a3/a1 from a DC sweep through vgm, a1 and the input factor from .ac runs
        of jq_core at the LO high level.
      - model_gain row (model not built yet)
+     - Not built yet, listed with the model_gain row.
    * - DR5
      - Switch flicker noise weighted by w, as for white noise, read 10 to 30
        times high.
      - moderate
      - Switch thermal parts weighted by w, flicker parts by (w/kappa)^2.
      - estimator test with a flicker-only switch density
+     - Test estimator-4 passes.
    * - DR6
      - A behavioural resistor is silent in .noise and would drop the loads and
        degeneration from the noise figure without error.
@@ -63,6 +72,8 @@ covering bench or part does not exist yet, and such an item stands in
      - The estimator fails when an expected resistor is missing or silent, or
        when a calibration res_high_po differs from 4kTR by more than 10%.
      - estimator tests with a resistor removed and a calibration resistor off
+     - Tests noisefile-fail-3, estimator-fail-1, calibration-fail-1 to -3 and
+       estimator-fail-2 pass.
    * - DR7
      - Taking the final amplitude from the end of the wake run itself reported
        a slow settle as a 2 us wake.
@@ -71,6 +82,8 @@ covering bench or part does not exist yet, and such an item stands in
        powered-up operating point. No figure unless the wake run ends within
        0.2 dB of it.
      - wake row; wake measurement test with a slow synthetic settle
+     - Wake row met at every corner in the sign-off run. Tests wake-1 and
+       wake-2 pass.
    * - DR8
      - Starting the start-up bench from all nodes at vss let the loop start by
        itself, so a missing start-up device passed.
@@ -78,12 +91,16 @@ covering bench or part does not exist yet, and such an item stands in
      - Start from the pd-high operating point. The start-up device's current is
        printed at the end.
      - bias_startup row; planted fault with the start-up device unconnected
+     - Row met at every corner. The fault fails the row at ss_cold (1.1 us) in
+       the sign-off run's fault check.
    * - DR9
      - A coupling capacitor left at vdd under pd drove the quad gates to
        -0.8 V or below at wake-up.
      - moderate
      - Limiter outputs rest low under pd, so the capacitors hold about 0 V.
      - wake bench prints the lowest and highest quad-gate voltages
+     - Gates stay between -0.04 V and 1.59 V at tt (signoff sim wakeup --corner
+       tt).
    * - DR10
      - The planted bias fault moved the Gm device into moderate inversion,
        where IIP3 hardly moves, so the iip3 row could not catch it.
@@ -91,6 +108,7 @@ covering bench or part does not exist yet, and such an item stands in
      - The circuit fault that must move a model figure is chosen and shown to
        cross the iip3 or model_gain limit.
      - faults check (model not built yet)
+     - Not built yet, listed.
    * - DR11
      - vlo_dc as a switch V_GS plus a fixed drop did not track the Gm device's
        own headroom need.
@@ -98,14 +116,20 @@ covering bench or part does not exist yet, and such an item stands in
      - vlo_dc from stacked replicas at the same current densities, with the
        margin carried in res_high_po by the same bias.
      - Gm saturation margin at the crossing printed by the noise bench
+     - Margin positive at every corner in the sign-off run (0.05 V at ss_hot,
+       the smallest).
    * - SR1
      - At ss_cold with high resistors the switch current is small and the half
        bleed lets two -25 dBm tones starve each switch pair in turn, an IIP3
        near -13 dBm that an unclipped cubic model would not show.
      - serious
-     - See the state table below.
-     - iip3 row once the model exists; starvation margin from the core's DC
-       sweep
+     - Read the two-tone case on transistors, and give the model a clip at
+       zero switch current with two tones of -25 dBm each.
+     - interferer bench at every corner (feed_min_ratio); iip3 row once the
+       model exists
+     - Already handled in the circuit: the feed of each pair keeps 25% of its
+       mean at the two-tone peak at ss_cold (interferer bench). The model part
+       is not built yet and is listed with the iip3 row.
    * - SR2
      - Gain and LO leakage are required from the extracted core, but every deck
        simulates the schematic, which holds no LO-to-RF coupling of the layout.
@@ -115,6 +139,7 @@ covering bench or part does not exist yet, and such an item stands in
        estimated wire capacitance.
      - layout key of jq_core and its configuration of kind analog (layout not
        drawn yet)
+     - Not built yet, listed.
    * - SR3
      - A resistor bleed from vdd takes all the quad current when cold at high
        supply, a case no CI corner holds.
@@ -122,3 +147,6 @@ covering bench or part does not exist yet, and such an item stands in
      - The resistor option is removed. The bleed is a pfet driven by vbleed and
        mirrored from the Gm bias current.
      - crossing run ff with high resistors at -40 C; conversion rows
+     - Already handled: jq_gm bleeds through pfet units gated by vbleed, and
+       the cells hold no resistor bleed. The crossing run is not made yet and
+       is listed.
