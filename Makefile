@@ -2,7 +2,7 @@ CONFIG := signoff/jarrah_quad.toml
 CORNER ?= tt
 GENERATED := jq_gm jq_quad jq_load jq_core jq_bias
 
-.PHONY: all build sim test check pending clean
+.PHONY: all build sim interferer test check pending clean
 
 all: build
 
@@ -14,6 +14,10 @@ build:
 
 sim:
 	signoff sim $(CONFIG) conversion --corner $(CORNER)
+
+# two -25 dBm interferers at the corner with the least switch current; no row uses it
+interferer:
+	signoff sim $(CONFIG) interferer --corner ss_cold
 
 test:
 	tclsh tests/all.tcl

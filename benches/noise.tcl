@@ -31,16 +31,26 @@ proc simulate {name body} {
     puts $channel [string map [list "\n.control\n" "\n.control\nset num_threads=1\n"] $body]
     puts $channel ".end"
     close $channel
+
+    # stdout and stderr apart, because ngspice's notes on stderr can land
+    # inside a buffered line of printed values
     set log [file join $folder $name.log]
-    if {[catch {exec -ignorestderr ngspice -b $deck > $log 2>@1} message]} {
+    set errors [file join $folder $name.err]
+    if {[catch {exec ngspice -b $deck > $log 2> $errors} message]} {
         fail "ngspice failed on $name.sp: $message"
     }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector} $line]} {
-            fail "$name.log: [string trim $line]"
+    set text {}
+    foreach file [list $log $errors] {
+        set channel [open $file]
+        set content [read $channel]
+        close $channel
+        foreach line [split $content \n] {
+            if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector} $line]} {
+                fail "[file tail $file]: [string trim $line]"
+            }
+        }
+        if {$file eq $log} {
+            set text $content
         }
     }
     return $text

@@ -76,6 +76,16 @@ Load resistor count
    four gain segments, so the estimator stopped on eight. The noise bench now
    counts the res_high_po devices of jq_load in the schematic it simulates.
 
+Notes inside printed values
+   The noise bench reads the operating-point quantities that ngspice prints.
+   In the first sign-off run, at ss_cold, a note that ngspice wrote to stderr
+   during the .noise operating point landed inside a buffered line of printed
+   values, the bench found no value for one Gm device and stopped, and the
+   noise rows at ss_cold were not measured. The bench now keeps ngspice's
+   stdout and stderr in separate files, scans both for errors and reads values
+   from stdout alone. ``signoff sim noise --corner ss_cold`` then gives
+   nf_dsb_db = 8.105.
+
 Second review, case SR1
 -----------------------
 
@@ -91,7 +101,8 @@ already fall to about 12% of their mean at every LO crossing, where the quad
 source node is charged, so with the tones the minimum read near zero and the
 figure said nothing about starvation. The feed is free of that effect.
 
-``signoff sim interferer --corner ss_cold`` gives feed_min_ratio = 0.25 with a
+The bench has no row, so the sign-off run does not run it. ``make
+interferer`` runs it at ss_cold. ``signoff sim interferer --corner ss_cold`` gives feed_min_ratio = 0.25 with a
 mean feed of 510 uA a side. The switch current at ss_cold is about twice the
 0.25 mA that the case assumed, because the bias runs near weak inversion and
 its current falls less when cold, so the feed keeps a quarter of its mean at

@@ -91,16 +91,17 @@ covering bench or part does not exist yet, and such an item stands in
      - Start from the pd-high operating point. The start-up device's current is
        printed at the end.
      - bias_startup row; planted fault with the start-up device unconnected
-     - Row met at every corner. The fault fails the row at ss_cold (1.1 us) in
-       the sign-off run's fault check.
+     - Row met at every corner in the sign-off run. Its fault check catches the
+       planted fault, and signoff sim startup --corner ss_cold on a patched
+       copy gives 1.1 us.
    * - DR9
      - A coupling capacitor left at vdd under pd drove the quad gates to
        -0.8 V or below at wake-up.
      - moderate
      - Limiter outputs rest low under pd, so the capacitors hold about 0 V.
      - wake bench prints the lowest and highest quad-gate voltages
-     - Gates stay between -0.04 V and 1.59 V at tt (signoff sim wakeup --corner
-       tt).
+     - Gates stay between -0.11 V (ss_hot) and 1.72 V (ff_hot) in the sign-off
+       run.
    * - DR10
      - The planted bias fault moved the Gm device into moderate inversion,
        where IIP3 hardly moves, so the iip3 row could not catch it.
