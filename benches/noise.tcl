@@ -64,21 +64,32 @@ proc printed {text name} {
     return $value
 }
 
-# switch and transconductor devices, found in the schematics
-proc devices {cell model} {
+# the instance lines of one subcircuit of the simulated schematic, as words
+proc cell_lines {cell} {
     global netlist
     set channel [open $netlist]
     set text [read $channel]
     close $channel
     set inside 0
-    set found {}
+    set lines {}
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         if {[string tolower [lindex $words 0]] eq ".subckt"} {
             set inside [expr {[lindex $words 1] eq $cell}]
         } elseif {[string tolower [lindex $words 0]] eq ".ends"} {
             set inside 0
-        } elseif {$inside && [lindex $words 5] eq $model} {
+        } elseif {$inside} {
+            lappend lines $words
+        }
+    }
+    return $lines
+}
+
+# switch and transconductor devices
+proc devices {cell model} {
+    set found {}
+    foreach words [cell_lines $cell] {
+        if {[lindex $words 5] eq $model} {
             lappend found [lrange $words 0 4]
         }
     }
@@ -95,21 +106,12 @@ foreach device [devices jq_gm $nfet] {
         lappend transconductors $device
     }
 }
-# resistors of a cell, counted in the schematic: the .noise output must hold each
+
+# load resistors, counted in the schematic, because the .noise output must hold each
 proc resistor_count {cell} {
-    global netlist
-    set channel [open $netlist]
-    set text [read $channel]
-    close $channel
-    set inside 0
     set count 0
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $words 0]] eq ".subckt"} {
-            set inside [expr {[lindex $words 1] eq $cell}]
-        } elseif {[string tolower [lindex $words 0]] eq ".ends"} {
-            set inside 0
-        } elseif {$inside && [lindex $words 4] eq "sky130_fd_pr__res_high_po"} {
+    foreach words [cell_lines $cell] {
+        if {[lindex $words 4] eq "sky130_fd_pr__res_high_po"} {
             incr count
         }
     }
@@ -118,6 +120,7 @@ proc resistor_count {cell} {
     }
     return $count
 }
+
 proc probe {path device quantity} {
     return "@m.$path.[lindex $device 0].msky130_fd_pr__nfet_01v8\[$quantity\]"
 }
