@@ -14,9 +14,9 @@ xstage2 vdd 0 out next jq_limiter_stage2
 vinj fb out dc 0 ac 1
 iinj 0 fb dc 0 ac 0
 
-* The stage output impedance is comparable to the feedback resistor (far above
+* the stage output impedance is comparable to the feedback resistor (far above
 * it at ss and -40 C), so the voltage ratio alone has a false floor near unity
-* above 100 MHz. The current run corrects it: T = (Tv*Ti - 1)/(Tv + Ti + 2).
+* above 100 MHz; the current run corrects it, T = (Tv*Ti - 1)/(Tv + Ti + 2)
 .control
 set num_threads=1
 ac dec 100 1e3 1e11

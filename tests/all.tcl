@@ -2,6 +2,13 @@ set here [file dirname [file normalize [info script]]]
 set passed 0
 set failed 0
 
+# the simulated inputs first; without them every case that reads one would fail
+if {[catch {exec [info nameofexecutable] [file join $here make_cases.tcl] 2>@1} output]} {
+    puts $output
+    puts "0 passed, 1 failed"
+    exit 1
+}
+
 # each file runs in its own tclsh so that one crash cannot hide the others
 foreach file [lsort [glob -directory $here *.test]] {
     catch {exec [info nameofexecutable] $file 2>@1} output

@@ -4,7 +4,7 @@ set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $here] tcl]
 package require jqmeasure
 
-set cases [file join $here cases]
+set cases [file join [file dirname $here] build cases]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] jqmeasure-raw-[pid]]
 file mkdir $scratch
 

@@ -1,7 +1,7 @@
 * noise_stage.cir generates noise_stage.raw, a two-plot ngspice .noise file for the jqmeasure tests
-* run in this folder as ngspice -b noise_stage.cir with set num_threads=1, set ngbehavior=hsa and set ng_nomodcheck in .spiceinit
+* tests/make_cases.tcl runs it in build/cases with the kit's path in place of @PDK_ROOT@
 * plot 1 is the stage output v(out), plot 2 the open-circuit calibration resistor xcal at v(cal)
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice tt
 .options sparse
 .temp 27
 

@@ -1,5 +1,5 @@
 * rc_two_plots.cir generates rc_two_plots.raw (a complex ac plot and a real transient plot), rc_pairs.txt and rc_single.txt for the jqmeasure tests
-* run in this folder as ngspice -b rc_two_plots.cir with set num_threads=1, set ngbehavior=hsa and set ng_nomodcheck in .spiceinit
+* tests/make_cases.tcl runs it in build/cases
 vin in 0 dc 0 ac 1 sin(0 1 4e6)
 r1 in out 1k
 c1 out 0 10p

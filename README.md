@@ -86,7 +86,7 @@ not a sign-off.
 | `cells/jq_gm.spice`, `jq_quad.spice`, `jq_load.spice`, `jq_core.spice`, `jq_bias.spice` | transconductor with bleed, switching quad, loads, the core that will be drawn, and the bias; typed out by `cells/make_cells.tcl` from its size parameters, because they repeat unit devices |
 | `benches/` | ngspice decks, the shared source and load fixture, and the Tcl noise and wake-up measurements |
 | `tcl/jqmeasure/` | measurement package: ngspice file readers, noise-figure estimator, switch-pair, slope, tone and wake-up measurements |
-| `tests/` | tests of the measurement package, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | tests of the measurement package; their inputs in `tests/cases/`, where two small decks are simulated into `build/cases` by `tests/make_cases.tcl` before each test run; the planted faults in `tests/faults/` |
 | `doc/` | design review and design notes |
 
 ## Sign-off
