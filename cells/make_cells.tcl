@@ -1,11 +1,12 @@
 set parameters [dict create]
 dict set parameters gm_units 20         ;# gm device units a side
-dict set parameters gm_w 1.5
-dict set parameters bleed_units 18
+dict set parameters gm_w 2.5
+dict set parameters gm_l 0.25          ;# long enough that r_o does not load the switch sources
+dict set parameters bleed_units 20
 dict set parameters bleed_w 2.0
 dict set parameters bleed_l 0.5
-dict set parameters sw_units 7          ;# units a switch
-dict set parameters sw_w 4.0
+dict set parameters sw_units 8          ;# units a switch, even for a common-centroid quad
+dict set parameters sw_w 3.5
 dict set parameters seg_l 1.8           ;# gain segment length, drawn at w=1.41
 dict set parameters rb_segs 7           ;# beta multiplier resistor segments
 dict set parameters bm_w 25.0           ;# beta multiplier nfet width
@@ -13,17 +14,18 @@ dict set parameters bm_l 0.5            ;# beta multiplier nfet length
 dict set parameters bm_k 8              ;# beta multiplier ratio
 dict set parameters pu_w 10.0           ;# pfet mirror unit width
 dict set parameters pu_l 0.5            ;# pfet mirror unit length
-dict set parameters rep_w 0.75          ;# gm replica width, half a unit
+dict set parameters rep_w 1.25          ;# gm replica width, half a unit
 dict set parameters gm_rep_units 2      ;# mirror units feeding the gm replica
 dict set parameters stack_units 2       ;# mirror units feeding the quad gate level
 dict set parameters swrep_w 2.8         ;# switch replica width
-dict set parameters rx_segs 17          ;# segments under the switch replica
+dict set parameters rx_segs 18          ;# segments under the switch replica
 dict set parameters bleed_sink 2        ;# reference copies sinking the bleed replica
 dict set parameters cc_side 30.0        ;# input coupling cap side
 dict set parameters rbias_l 42.6        ;# gate bias resistor length
 dict set parameters cvgm_side 32.0      ;# vgm decoupling cap side
 dict set parameters cvlo_side 22.0      ;# vlo_dc decoupling cap side
 dict set parameters cvb_side 16.0       ;# vbleed decoupling cap side
+dict set parameters cf_side 27.0        ;# load filter cap side, two caps between the load nodes
 
 proc fail {text} {
     puts stderr "make_cells: $text"
@@ -120,7 +122,7 @@ foreach side {p n} {
     lappend lines "* gm device $side, unit cells with own degeneration"
     for {set k 1} {$k <= $gm_units} {incr k} {
         set note [expr {$k == 1 ? "$gm_units units, narrow for overdrive at ss_cold, count for gain at ss_hot" : ""}]
-        lappend lines [mos xm_$side$k d_$side g_$side s_$side$k vss nfet_01v8 $gm_w 0.15 $note]
+        lappend lines [mos xm_$side$k d_$side g_$side s_$side$k vss nfet_01v8 $gm_w $gm_l $note]
         lappend lines [segment xrd_$side$k s_$side$k vss [expr {$k == 1 ? "gain segment, R_deg = segment / units" : ""}]]
     }
     lappend lines {}
@@ -177,8 +179,9 @@ write_cell jq_core [list \
     {xload vdd out_p out_n vss jq_load} {} \
     {* vgm decoupling} \
     [mim xcvgm vgm vss $cvgm_side "about 2 pF, keeps LO on vgm off the RF pins"] {} \
-    {* wire estimates, removed once drawn} \
-    {cw_dp d_p vss 20f} {cw_dn d_n vss 20f} {cw_op out_p vss 20f} {cw_on out_n vss 20f} {} \
+    {* load filter} \
+    [mim xcf_p out_p out_n $cf_side "3 pF across the loads, pole near 38 MHz, sum product down 27 dB"] \
+    [mim xcf_n out_n out_p $cf_side "turned round, so each load node sees one bottom plate"] {} \
     {.ends jq_core}]
 
 # bias generator
@@ -201,7 +204,7 @@ lappend lines [mos xmp2 pb pb vdd vdd pfet_01v8 $pu_w $pu_l]
 lappend lines {}
 
 lappend lines {* start-up}
-lappend lines [mos xsu_up kick pd vdd vdd pfet_01v8 0.42 4.0 "weak pull-up, 2 to 4 uA while enabled"]
+lappend lines [mos xsu_up kick pd vdd vdd pfet_01v8 0.42 8.0 "weak pull-up, 1 to 2 uA while enabled, which the detector outruns at ff and -40 C"]
 lappend lines [mos xsu_det kick nd vss vss nfet_01v8 10.0 $bm_l "outruns the pull-up once the loop runs"]
 lappend lines [mos xsu_pd kick pd vss vss nfet_01v8 0.5 0.15]
 lappend lines [mos xsu_inj pb kick vss vss nfet_01v8 0.5 0.5 "pulls pb low to turn the mirror on"]
@@ -225,13 +228,13 @@ lappend lines {* gm replica}
 for {set k 1} {$k <= $gm_rep_units} {incr k} {
     lappend lines [mos xmp_gm$k vgm pb vdd vdd pfet_01v8 $pu_w $pu_l]
 }
-lappend lines [mos xmn_gm vgm vgm sg1 vss nfet_01v8 $rep_w 0.15 "half a gm unit at the same density, fed 2 mirror units"]
+lappend lines [mos xmn_gm vgm vgm sg1 vss nfet_01v8 $rep_w $gm_l "half a gm unit at the same density, fed 2 mirror units"]
 lappend lines [segment xrg1 sg1 sg2 "two segments for the half unit"]
 lappend lines [segment xrg2 sg2 vss]
 lappend lines {}
 
 lappend lines {* bleed replica}
-lappend lines [mos xmp_bl vbleed vbleed vdd vdd pfet_01v8 $bleed_w $bleed_l "one bleed unit, 18 of them on each side"]
+lappend lines [mos xmp_bl vbleed vbleed vdd vdd pfet_01v8 $bleed_w $bleed_l "one bleed unit, $bleed_units of them on each side"]
 for {set k 1} {$k <= $bleed_sink} {incr k} {
     lappend lines [mos xmn_bl$k vbleed nd vss vss nfet_01v8 $bm_w $bm_l \
         [expr {$k == 1 ? "copies of the reference, so I_B stays a fixed share of I_D" : ""}]]
