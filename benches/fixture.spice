@@ -23,7 +23,7 @@ cif if_p if_n 2p
 .ends jq_if_load
 
 * two rf tones of equal emf, each as the rf source above, in phase at the time peak
-.subckt jq_rf_two_tone rf_p rf_n vss emf=71.1m freq1=433.92meg freq2=435.92meg peak=0.5u
+.subckt jq_rf_two_tone rf_p rf_n vss emf=71.1m freq1=433.92meg freq2=434.92meg peak=0.5u
 vrf_p1 src_p1 vss dc 0 sin(0 {emf/2} {freq1} 0 0 {-360*freq1*peak})
 vrf_p2 src_p src_p1 dc 0 sin(0 {emf/2} {freq2} 0 0 {-360*freq2*peak})
 vrf_n1 src_n1 vss dc 0 sin(0 {-emf/2} {freq1} 0 0 {-360*freq1*peak})
