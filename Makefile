@@ -1,10 +1,19 @@
 CONFIG := signoff/jarrah_quad.toml
+CORE_CONFIG := signoff/jq_core.toml
 CORNER ?= tt
 GENERATED := jq_gm jq_quad jq_load jq_core jq_bias
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+CORNERS := tt ss_cold ss_hot ff_hot
+TWOTONE_RUNS := $(addprefix twotone-,$(CORNERS))
+CROSSING_CONFIG := crossings/jarrah_quad.toml
+CROSSING_CORNERS := ss_hot_high ff_hot_low_vdd ff_cold_high ss_cold_low
+CROSSING_BENCHES := conversion startup limiter_loop sleep wakeup
+CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),$(corner)/$(bench)))
 
-.PHONY: all build sim interferer test check pending clean
+.PHONY: all build layout picture sim interferer twotone $(TWOTONE_RUNS) crossings test check pending clean FORCE
 
-all: build
+all: build layout
 
 # the generated cells are rebuilt from their script and must equal the committed ones
 build:
@@ -12,17 +21,61 @@ build:
 	tclsh cells/make_cells.tcl build/cells
 	for cell in $(GENERATED); do cmp build/cells/$$cell.spice cells/$$cell.spice || exit 1; done
 
-sim:
+# magic exits 0 even when the script stops, so the gds is removed first and must be there after
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/jq_core.gds
+	$(MAGIC) layout/jq_core.tcl > build/layout/magic.log 2>&1
+	test -s build/layout/jq_core.gds || { tail -20 build/layout/magic.log; exit 1; }
+
+picture: layout
+	$(PYTHON_EXE) layout/render.py build/layout/jq_core.gds doc/jq_core_layout.png
+
+sim: layout
 	signoff sim $(CONFIG) conversion --corner $(CORNER)
 
-# two -25 dBm interferers at the corner with the least switch current; no row uses it
+# two -25 dBm interferers at the corner with the least switch current; no row uses it.
+# it probes the transconductor's unit devices, which only the schematic names
 interferer:
-	signoff sim $(CONFIG) interferer --corner ss_cold
+	signoff sim $(CONFIG) interferer --corner ss_cold --schematic
+
+# two -25 dBm tones 1 MHz apart at every corner, on the extracted core; no row uses it.
+# each corner has its own folder, because signoff sim empties its folder first
+twotone: $(TWOTONE_RUNS)
+
+$(TWOTONE_RUNS): twotone-%: layout
+	signoff sim $(CONFIG) twotone --corner $* --out build/signoff/twotone-$*
+
+# each block's shortest bench at the crossings of the specification's ranges,
+# outside the sign-off run; use make -j2 at most. Every run goes on past a
+# missed row, and the summary fails afterwards on a failed run or on a missed
+# row that is not a stretch row. The rows that the specification bounds at tt
+# alone are judged at every crossing too.
+crossings: $(CROSSING_RUNS:%=build/crossings/%.log)
+	@status=0; \
+	for run in $(CROSSING_RUNS); do \
+		sed -n "s|^row |$$run |p" build/crossings/$$run.log; \
+		table=build/crossings/$$run/spec/table.md; \
+		if ! grep -q '^signoff sim exit 0$$' build/crossings/$$run.log || [ ! -f $$table ]; then \
+			echo "$$run failed, see build/crossings/$$run.log"; status=1; \
+		elif tail -n +3 $$table | grep -v '| met on ' | grep -qv '(stretch) |$$'; then \
+			status=1; \
+		fi; \
+	done; \
+	exit $$status
+
+# the log sits beside the run folder, because --out empties the folder first
+build/crossings/%.log: FORCE layout
+	mkdir -p $(@D)
+	signoff sim $(CROSSING_CONFIG) $(*F) --corner $(*D) -j 1 --out build/crossings/$* > $@ 2>&1; echo "signoff sim exit $$?" >> $@
+
+FORCE:
 
 test:
 	tclsh tests/all.tcl
 
-check: build test
+check: build layout test
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
 pending:

@@ -1,5 +1,11 @@
 jarrah_quad conversion gain, rf at -40 dBm available
 .include fixture.spice
+
+* the blocks around jq_core, for the drawn core's own run; the whole-macro
+* run supplies its listed cells itself and drops these copies
+.include ../cells/jq_limiter.spice
+.include ../cells/jq_bias.spice
+.include ../cells/jq_ifbuf.spice
 .include ../cells/jarrah_quad.spice
 
 vdd vdd 0 {vdd}

@@ -17,14 +17,54 @@ proc fail {text} {
     exit 1
 }
 
+# the cells of the run without the drawn jq_core, whose schematic takes its
+# place, because the estimator sorts the noise by the schematic's instance names
+proc schematic_cells {} {
+    global folder netlist root
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+    set kept {}
+    set inside 0
+    set dropped 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] eq "jq_core"} {
+            set inside 1
+            incr dropped
+            continue
+        }
+        if {$inside} {
+            if {$first eq ".ends"} {
+                set inside 0
+            }
+            continue
+        }
+        lappend kept $line
+    }
+    if {$dropped != 1} {
+        fail "the run's netlist holds $dropped definitions of jq_core"
+    }
+    foreach cell {jq_core jq_gm jq_quad jq_load} {
+        lappend kept ".include \"[file join $root cells $cell.spice]\""
+    }
+    set cells [file join $folder schematic_cells.spice]
+    set channel [open $cells w]
+    puts $channel [join $kept \n]
+    close $channel
+    return $cells
+}
+set cells [schematic_cells]
+
 # one deck in the run folder, with the corner's models and the cells
 proc simulate {name body} {
-    global folder header netlist root
+    global folder header cells root
     set deck [file join $folder $name.sp]
     set channel [open $deck w]
     puts $channel "jarrah_quad noise bench, $name"
     puts $channel ".include \"$header\""
-    puts $channel ".include \"$netlist\""
+    puts $channel ".include \"$cells\""
     puts $channel ".include \"[file join $root benches fixture.spice]\""
     puts $channel ".include \"[file join $root cells jarrah_quad.spice]\""
     puts $channel ".options sparse"
@@ -66,8 +106,8 @@ proc printed {text name} {
 
 # the instance lines of one subcircuit of the simulated schematic, as words
 proc cell_lines {cell} {
-    global netlist
-    set channel [open $netlist]
+    global root
+    set channel [open [file join $root cells $cell.spice]]
     set text [read $channel]
     close $channel
     set inside 0
@@ -125,12 +165,22 @@ proc probe {path device quantity} {
     return "@m.$path.[lindex $device 0].msky130_fd_pr__nfet_01v8\[$quantity\]"
 }
 
+# wiring of the drawn core, from its extraction in this run, as lumped
+# capacitance to vss on the schematic nodes that it loads
+set wire [jqmeasure::wire_capacitance $netlist jq_core {d_p d_n out_p out_n}]
+set wire_loads {}
+foreach {net node} {d_p xdut.xcore.d_p d_n xdut.xcore.d_n out_p xdut.out_p out_n xdut.out_n} {
+    lappend wire_loads [format "cwire_%s %s 0 %.4g" $net $node [dict get $wire $net]]
+}
+set wire_loads [join $wire_loads \n]
+
 set sources "vdd vdd 0 {vdd}
 vpd pd_src 0 0
 rpd pd_src pd 1k
 xrf rf_p rf_n 0 jq_rf_source emf=$emf freq=433.92meg
 xdut vdd 0 pd rf_p rf_n lo_p lo_n if_p if_n jarrah_quad
-xload if_p if_n jq_if_load"
+xload if_p if_n jq_if_load
+$wire_loads"
 
 # lo slope, levels and conversion gain from a transient
 set text [simulate transient "$sources
@@ -334,3 +384,6 @@ puts [format "switch_current_ma = %.4f" [expr {$switch_current * 1e3}]]
 puts [format "switch_saturation_margin_v = %.4f" $switch_margin]
 puts [format "gm_saturation_margin_v = %.4f" $gm_margin]
 puts [format "load_low_v = %.4f" $load_low]
+foreach net {d_p out_p} {
+    puts [format "wire_%s_ff = %.2f" $net [expr {1e15 * [dict get $wire $net]}]]
+}

@@ -1,7 +1,8 @@
 namespace eval ::jqmeasure {
     namespace export read_raw write_raw read_table plot_vector \
         device_densities classify check_resistors check_calibration \
-        noise_factor noise_figure switch_pair crossing_slope tone wake_time
+        noise_factor noise_figure switch_pair crossing_slope tone wake_time \
+        wire_capacitance
 
     variable boltzmann 1.380649e-23
     variable reference_kelvin 290.0

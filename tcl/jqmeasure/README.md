@@ -1,6 +1,6 @@
 # jqmeasure
 
-jqmeasure is the Tcl package (`package require jqmeasure 1.0`, namespace `::jqmeasure`) that turns ngspice output into the jarrah-quad figures that a SPICE measure cannot give: the DSB noise-figure estimate, the switching-pair figures V_x and kappa, the LO slope at the quad gates, IF tone amplitudes and the wake-up time. Add the `tcl` folder of the project to `auto_path` to load it. Every procedure raises a Tcl error on a missing, garbled or incomplete input and never returns a placeholder value in place of a figure. The tests are run by `tclsh tests/all.tcl`.
+jqmeasure is the Tcl package (`package require jqmeasure 1.0`, namespace `::jqmeasure`) that turns ngspice output into the jarrah-quad figures that a SPICE measure cannot give: the DSB noise-figure estimate, the switching-pair figures V_x and kappa, the LO slope at the quad gates, IF tone amplitudes, the wake-up time and the wiring capacitance of an extracted netlist. Add the `tcl` folder of the project to `auto_path` to load it. Every procedure raises a Tcl error on a missing, garbled or incomplete input and never returns a placeholder value in place of a figure. The tests are run by `tclsh tests/all.tcl`.
 
 ## Reading ngspice output
 
@@ -76,3 +76,11 @@ The default rules put `r*src*` in the source group, `*.xgm.*` and `*.xbias.*` in
 `crossing_slope` fits a cubic through the two samples on each side of a crossing. `tone` integrates the piecewise-linear waveform exactly against the tone, so uneven time steps need no resampling. The window must hold a whole number of periods within 1% of a period, and no time step may exceed a twentieth of the period.
 
 `wake_time` measures the IF amplitude over one-period windows from `pd_time`, stepped by a quarter period unless `-step` is given, with one more window that ends at the end of the run. The wake time is the end of the first window after which every window stays within 1 dB of the reference, less `pd_time`. The reference must come from a run that starts at the powered-up operating point. No figure is given unless the last window is within 0.2 dB of the reference. Because each window is one IF period long, the figure lags the instant at which the envelope enters the band by up to about one period and one step.
+
+## Extracted wiring
+
+| Procedure | Returns |
+|---|---|
+| `wire_capacitance file cell nets` | dict from each named net to the total of the C elements of subcircuit `cell` that touch it, in farads, whatever the other terminal |
+
+The noise bench uses it to carry the drawn core's wiring onto the schematic that it simulates. Values must be plain numbers in farads, as Magic writes them. A missing file, a cell that is absent or defined twice, a value with a unit suffix and a named net without capacitance (which is what a schematic subcircuit gives) all fail.
