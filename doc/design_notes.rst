@@ -31,6 +31,15 @@ Enable inverter leakage
    The pd inverter's pfet at minimum length leaked about 0.2 uA at ff_hot
    under pd. It is now 0.42/1.
 
+Start-up injector left on at ff and -40 C
+   At the crossing ff, high resistors, -40 C and 1.98 V the start-up
+   injector still carried 0.14 uA at the end of the start-up run
+   (``startup_device_ua``), which added 1.7% to the bias current. The cold
+   pfet pull-up at l=4 outran the detector at that corner's low bias current.
+   The pull-up is now 0.42/8. ``signoff sim crossings/jarrah_quad.toml startup
+   --corner ff_cold_high`` then gives 9.4e-10 uA in the injector, a bias of
+   12.0 uA against 12.2 uA before, and a start-up time of 0.027 us.
+
 Limiter
 -------
 
@@ -91,7 +100,8 @@ Second review, case SR1
 
 The case says that at ss_cold two tones of -25 dBm each take all the switch
 current, because the bleed keeps supplying its half. The interferer bench
-runs the whole macro with two -25 dBm tones 2 MHz apart whose envelope peaks
+runs the whole macro with two -25 dBm tones (2 MHz apart in this first
+version, 1 MHz since review R2-3) whose envelope peaks
 at 0.5 us, and prints the lowest feed of each switch pair (the Gm device
 current less its bleed current, summed over the unit devices) against its
 mean near the peak.
@@ -102,11 +112,176 @@ source node is charged, so with the tones the minimum read near zero and the
 figure said nothing about starvation. The feed is free of that effect.
 
 The bench has no row, so the sign-off run does not run it. ``make
-interferer`` runs it at ss_cold. ``signoff sim interferer --corner ss_cold`` gives feed_min_ratio = 0.25 with a
-mean feed of 510 uA a side. The switch current at ss_cold is about twice the
+interferer`` runs it at ss_cold. On the first landed design ``signoff sim
+interferer --corner ss_cold`` gave feed_min_ratio = 0.25 with a mean feed of
+510 uA a side. The switch current at ss_cold is about twice the
 0.25 mA that the case assumed, because the bias runs near weak inversion and
 its current falls less when cold, so the feed keeps a quarter of its mean at
 the two-tone peak. The circuit therefore keeps the half bleed. The iip3 row
 still needs the model, whose rules from the case (clipping at zero switch
 current, currents from the load resistors with vbleed held, two tones of
 -25 dBm each) stand with the row in ``signoff/pending``.
+
+Review of the first landed design
+---------------------------------
+
+The trials below ran on scratch copies of the project whose generated cells
+were rewritten by ``tclsh cells/make_cells.tcl cells NAME VALUE ...`` with the
+parameters named, each as ``signoff sim signoff/jarrah_quad.toml BENCH
+--corner CORNER`` on the schematic of that day. The figures of the design as
+it now stands come from the sign-off run and are in the README.
+
+IF pins less linear than the load nodes (R2-1)
+   The load nodes carried the sum product near 864 MHz and the LO's second
+   harmonic almost unfiltered, and the source followers slewed into the IF
+   load at those frequencies. Two 27 um MIM capacitors (about 1.5 pF each)
+   now sit between out_p and out_n inside jq_core, one turned round so that
+   each load node sees one bottom plate. With 700 ohm loads the differential
+   pole is near 38 MHz, 0.05 dB of loss at 4 MHz and 27 dB of rejection at
+   the sum product. A common-mode capacitor was not added, because the IF
+   load sits between the pins. With the filter in place the IF pins read
+   within 0.6 dB of the load nodes in the two-tone bench (``twotone``,
+   1.32 against 1.71 dBm at tt and -1.28 against -0.89 dBm at ss_cold before
+   the gain repair below), so the buffer sinks keep their 0.25 mA. The
+   figures of ``make twotone`` on the extracted core are given below.
+
+Gain margin at ss_hot (R2-2)
+   The gain at the load nodes was 6.60 dB at ss_hot, and the drawn core would
+   add wiring to the quad source nodes. The trials at ss_hot, as
+   ``conversion``:
+
+   ======================================================== ========= =========
+   Trial                                                    gain (dB) tt supply
+   ======================================================== ========= =========
+   start: 8 units a switch and the load filter              6.51
+   smaller LO swing at the quad gates (shunt MIM 9 um)      6.42
+   lower vlo_dc (rx_segs 15)                                6.44
+   more bleed (bleed_units 22)                              6.58
+   more current (gm_units 23, bleed_units 23)               7.49      about 3.9
+   Gm devices at l=0.18 (w=1.8, same density)               6.81
+   Gm devices at l=0.25 (w=2.5)                             7.39
+   Gm devices at l=0.35 (w=3.5)                             7.29
+   l=0.25 with 2.3 pF input capacitors (cc_side 34)         7.50
+   l=0.25, rx_segs 18, bleed_units 20, d nodes at 80 fF     7.43      3.69 mA
+   ======================================================== ========= =========
+
+   Neither the gate swing nor vlo_dc was the limit. An operating-point run at
+   ss_hot showed the cause: at l=0.15 each Gm unit had g_ds near 8% of its
+   g_m, so the transconductor's output resistance (about 2 kohm with its
+   degeneration) took a share of the signal current from the switch sources
+   (about 150 ohm). The Gm devices are now 2.5/0.25, at the same W/L, with
+   the replica in jq_bias changed to match. At l=0.25 the Gm saturation margin
+   at the crossing fell to 3.5 mV at ss_hot (``noise``), so vlo_dc has one
+   more segment (rx_segs 18) and the bleed two more units, which lifts the
+   load node for the switches. The last trial carries 80 fF on each quad
+   source node, the floorplan's estimate in place of 20 fF, and the
+   extraction later gave 87 fF. The longer Gm device also lowered the noise
+   figure at ss_hot from 9.91 to 9.59 dB. More current was left out, because
+   it put the supply at tt near the 4 mA stretch limit. The larger input
+   capacitors gave 0.1 dB for 5% more area and were left out too.
+
+Even switch count (R2-4)
+   Seven units a switch gave 28 quad units, which no even array places
+   exactly common-centroid. Each switch is now 8 units of 3.5 um, the same
+   28 um in all, placed ABCDABCD DCBADCBA over CDABCDAB BADCDCBA with
+   dummies at the row ends.
+
+Tone spacing and the interferer bench (R2-3, R2-5)
+   The fixture's two-tone source now spaces its tones 1 MHz apart (433.92 and
+   434.92 MHz), so that IM3 falls at 3 and 6 MHz and IM2 at 1 MHz. The
+   interferer bench builds its probe names in loops over the unit counts,
+   which it states once (gm_units and bleed_units of cells/make_cells.tcl),
+   and prints nothing unless it found every unit current. With 1 MHz spacing,
+   before the gain repair, ``signoff sim interferer --corner ss_cold`` gave
+   feed_min_ratio = 0.245 and feed_mean_ua = 511. With the repair, ``make
+   interferer`` gives 0.271 and 599 uA: the l=0.25 Gm device carries more
+   current at ss_cold, and the feed keeps a larger share of its mean at the
+   two-tone peak. The bench probes the schematic's unit devices, so the
+   target runs it with ``--schematic``.
+
+Drawn core
+----------
+
+Wire estimates refused by LVS
+   The first LVS of the drawn core failed because jq_core still held the four
+   wire-estimate capacitors, which are ideal elements. They were removed from
+   the cell. The decks now simulate the extracted core, and the noise bench,
+   which needs the schematic's instance names, adds the extracted wiring of
+   d_p, d_n, out_p and out_n to the schematic as lumped capacitance to vss
+   (``wire_d_p_ff`` and ``wire_out_p_ff`` in its output).
+
+Gain lost to extraction
+   The extracted core reads 0.38 dB below the schematic at ss_hot (7.11
+   against 7.49 dB, ``signoff sim signoff/jq_core.toml conversion --corner
+   ss_hot`` and ``signoff sim signoff/jarrah_quad.toml conversion --corner
+   ss_hot --schematic``). The quad source nodes account for about 0.05 dB of
+   it. Most of the rest is at the Gm gates: 31 fF of wiring to vss and 9.7 fF
+   between g_p and g_n, whose gate lines run side by side across both Gm
+   rows, load the input capacitors' divider. Magic also counts the metal3 to
+   metal4 overlap over each MIM again, about 4% of each capacitor, which
+   makes the input and filter capacitors slightly larger in simulation.
+
+LO phase fault on the drawn core
+   The planted fault that swapped the LO phases in the quad's schematic no
+   longer reached the simulation once the decks took the extracted core. The
+   fault now crosses the outputs of the switch pair on d_p in the cell
+   generator, the generated quad and the layout script together, so that
+   LVS still matches and the crossed pair reaches the conversion bench.
+
+Two-tone runs on the extracted core
+-----------------------------------
+
+``make twotone`` runs two tones of -25 dBm available each, at 433.92 and
+434.92 MHz, on the extracted core at the four corners, and reads the tones
+from a 1 us window that starts at 0.5 us. IIP3 is in dBm of available power
+from the 200 ohm source.
+
+======== ================ ============== ============== ============
+Corner   IIP3, load nodes IIP3, IF pins  IM3, IF pins   IM2, IF pins
+======== ================ ============== ============== ============
+tt       2.08             1.62           -53.2 dBc      -90.4 dBc
+ss_cold  -0.42            -1.00          -48.0 dBc      -89.1 dBc
+ss_hot   0.32             -1.55          -46.9 dBc      -100.7 dBc
+ff_hot   3.37             3.03           -56.1 dBc      -92.3 dBc
+======== ================ ============== ============== ============
+
+Both places are at -3 dBm or better at every corner. The IF pins are within
+0.6 dB of the load nodes at tt, ss_cold and ff_hot, but 1.9 dB below them at
+ss_hot, which misses the aim of 1 dB. Three trials on the schematic at ss_hot
+(``signoff sim signoff/jarrah_quad.toml twotone --corner ss_hot
+--schematic``, where the IF pins read -1.76 dBm and the load nodes 0.19 dBm)
+did not find the cause: sinks of twice the width with their bias diode
+(-2.02 dBm), the followers' bodies tied to their sources, a diagnosis only
+because the kit's nfet body is the substrate (-2.02 dBm), and 0.5 pF MIM
+capacitors from each load node to vss against common-mode ripple (-1.80 dBm).
+The sinks' saturation, the followers' body effect and the common-mode ripple
+are therefore not what costs the 1.9 dB. The IM2 figures come from a
+symmetric netlist with no mismatch and are numerical floors, not a
+prediction.
+
+Crossings
+---------
+
+``make -j2 crossings`` ran each block's shortest bench on the extracted core
+at the four crossings of the specification's ranges. No block stopped
+working, and every row held. The one miss is the stretch row supply_stretch
+(4.77 mA at ff_hot_low_vdd), which the specification bounds at tt alone.
+
+=============== ========= ========= ====== ======== ========= ======== ============
+Crossing        IF gain   gain      supply start-up phase     pd       wake-up
+                (dB)      (dB)      (mA)   (us)     margin    current  (us)
+=============== ========= ========= ====== ======== ========= ======== ============
+ss_hot_high     6.88      8.47      3.80   0.051    72.3 deg  0.018 uA 0.56
+ff_hot_low_vdd  6.03      7.69      4.77   0.036    86.5 deg  0.100 uA 0.44
+ff_cold_high    8.40      9.80      3.17   0.027    87.3 deg  0.0003   0.56
+ss_cold_low     7.29      8.45      3.94   0.031    71.3 deg  0.0003   0.44
+=============== ========= ========= ====== ======== ========= ======== ============
+
+The crossings are ss with high resistors and capacitors at 125 C and 1.62 V
+(ss_hot_high), ff with low resistors and capacitors at 125 C and 1.62 V
+(ff_hot_low_vdd), ff with high resistors and capacitors at -40 C and 1.98 V
+(ff_cold_high) and ss with low resistors and capacitors at -40 C and 1.98 V
+(ss_cold_low). The load common mode stayed between 1.01 V (ss_hot_high) and
+1.55 V (ff_cold_high), and the quad gates between -0.17 V (ss_cold_low) and
+1.67 V (ss_hot_high) through power-down and wake-up. The start-up injector
+carried at most 1.8e-5 uA at the end of any start-up run.

@@ -4,9 +4,14 @@ Design review
 The plan was reviewed twice by reading and hand calculation, before any
 simulation. The first round found DR1 to DR11 and the plan was changed to
 carry their fixes. The second round found SR1 to SR3 against the changed plan.
+The first landed design was then reviewed by reading its cells, benches and
+measurement code, by hand calculation, by single-corner runs and by two-tone
+runs on transistors at the four corners, and that round found R2-1 to R2-5.
 Each finding is kept below with the run or test that covers it and its state
-in this release. A state names the run that showed it; "open" means that the
-covering bench or part does not exist yet, and such an item stands in
+in this release. A state names the run that showed it; "the sign-off run" is
+``signoff run signoff/jarrah_quad.toml`` of this release and "the core's
+run" is ``signoff run signoff/jq_core.toml``. "Open" means that the covering
+bench or part does not exist yet, and such an item stands in
 ``signoff/pending``.
 
 .. list-table::
@@ -28,9 +33,9 @@ covering bench or part does not exist yet, and such an item stands in
        nodes. ss_hot is run with low resistors. Crossings are run outside CI.
      - conversion bench at ss_hot (gain, function); crossing runs in the design
        notes
-     - Met at the four CI corners in the sign-off run (gain 6.6 dB and load
-       common mode 0.99 V at ss_hot). The crossings are not run yet and are
-       listed.
+     - Met at the four CI corners in the sign-off run (gain 7.11 dB at ss_hot
+       on the extracted core). The crossings were run by ``make crossings``
+       and every row held there; the figures are in the design notes.
    * - DR2
      - At ss_hot the conducting switch sat in triode through its on half-cycle
        and lost 1 to 2 dB of gain.
@@ -40,8 +45,8 @@ covering bench or part does not exist yet, and such an item stands in
        gate dividing the swing.
      - on-switch saturation margin printed by the noise bench at every corner;
        gain row
-     - Margin positive at every corner in the sign-off run (0.04 V at ss_hot,
-       the smallest).
+     - Margin positive at every corner in the sign-off run (0.033 V at
+       ss_hot, the smallest).
    * - DR3
      - The gain budget was optimistic and left out the input coupling and
        triode losses, so ss_hot fell below 6 dB.
@@ -100,8 +105,8 @@ covering bench or part does not exist yet, and such an item stands in
      - moderate
      - Limiter outputs rest low under pd, so the capacitors hold about 0 V.
      - wake bench prints the lowest and highest quad-gate voltages
-     - Gates stay between -0.11 V (ss_hot) and 1.72 V (ff_hot) in the sign-off
-       run.
+     - Gates stay between -0.17 V (ss_hot) and 1.72 V (ff_hot) in the
+       sign-off run.
    * - DR10
      - The planted bias fault moved the Gm device into moderate inversion,
        where IIP3 hardly moves, so the iip3 row could not catch it.
@@ -117,8 +122,8 @@ covering bench or part does not exist yet, and such an item stands in
      - vlo_dc from stacked replicas at the same current densities, with the
        margin carried in res_high_po by the same bias.
      - Gm saturation margin at the crossing printed by the noise bench
-     - Margin positive at every corner in the sign-off run (0.05 V at ss_hot,
-       the smallest).
+     - Margin positive at every corner in the sign-off run (0.030 V at
+       ss_hot, the smallest).
    * - SR1
      - At ss_cold with high resistors the switch current is small and the half
        bleed lets two -25 dBm tones starve each switch pair in turn, an IIP3
@@ -138,9 +143,13 @@ covering bench or part does not exist yet, and such an item stands in
      - The conversion and leakage decks simulate the extracted jq_core once it
        is drawn. The noise bench stays on the schematic, which carries the
        estimated wire capacitance.
-     - layout key of jq_core and its configuration of kind analog (layout not
-       drawn yet)
-     - Not built yet, listed.
+     - layout key of jq_core in both configurations; the core's run holds the
+       gain row on the extracted core alone
+     - Built. The conversion, leakage, wake, sleep and start-up decks simulate
+       the jq_core netlist extracted in the same run (gain 7.11 dB and LO
+       leakage -83.5 dBm worst in the sign-off run). The noise bench takes
+       jq_core's schematic with the extracted wiring of d_p, d_n, out_p and
+       out_n added.
    * - SR3
      - A resistor bleed from vdd takes all the quad current when cold at high
        supply, a case no CI corner holds.
@@ -149,5 +158,59 @@ covering bench or part does not exist yet, and such an item stands in
        mirrored from the Gm bias current.
      - crossing run ff with high resistors at -40 C; conversion rows
      - Already handled: jq_gm bleeds through pfet units gated by vbleed, and
-       the cells hold no resistor bleed. The crossing run is not made yet and
+       the cells hold no resistor bleed. At the crossing ff, high resistors,
+       -40 C and 1.98 V (``make crossings``) the load common mode stayed at
+       1.55 V and the gain at 9.80 dB.
+   * - R2-1
+     - The load nodes passed the sum product near 864 MHz and the LO ripple,
+       and the followers slewed into the IF load, so the IIP3 at the IF pins
+       was 0.3 dB from the limit while the load nodes had 6 to 10 dB to
+       spare.
+     - serious
+     - Two kit MIM capacitors of about 1.5 pF between the load nodes inside
+       jq_core, a pole near 38 MHz. A transistor two-tone bench prints the
+       IIP3 at the load nodes and at the IF pins.
+     - ``make twotone`` (benches/twotone.sp) at the four corners; the iip3
+       row on the model once it exists
+     - Recorded in the design notes. IIP3 at the IF pins -1.55 dBm at worst
+       (ss_hot), at the load nodes -0.42 dBm at worst (ss_cold). The IF pins
+       are within 0.6 dB of the load nodes except at ss_hot (1.9 dB), whose
+       cause three trials did not find. The iip3 row waits for the model and
        is listed.
+   * - R2-2
+     - The gain row had 0.6 dB to spare at ss_hot on the schematic, with the
+       conducting switch at its triode edge and 20 fF guesses on the quad
+       source nodes.
+     - serious
+     - Gm devices at 2.5/0.25 in place of 1.5/0.15, whose output resistance
+       no longer takes signal current from the switch sources, one more
+       segment under vlo_dc and two more bleed units. The trials are in the
+       design notes.
+     - gain row in the core's run and in the sign-off run; printed switch and
+       Gm saturation margins
+     - 7.43 dB at ss_hot on the schematic with 80 fF on each quad source
+       node; 7.11 dB at ss_hot on the extracted core in both runs. Noise
+       figure 9.60 dB at worst, supply 3.69 mA at tt.
+   * - R2-3
+     - The two-tone source spaced its tones 2 MHz apart, which put IM3 on top
+       of IM2 and HD2.
+     - moderate
+     - Tones 1 MHz apart (433.92 and 434.92 MHz).
+     - twotone and interferer benches
+     - Fixed in benches/fixture.spice.
+   * - R2-4
+     - Seven units a switch gave 28 quad units, which no even array places
+       exactly common-centroid.
+     - moderate
+     - Eight units of 3.5 um a switch, with dummies at the row ends.
+     - LVS of the drawn core; leakage row on the extracted core
+     - LVS matches in the core's run; LO leakage -83.5 dBm at worst of 20
+       samples in the sign-off run.
+   * - R2-5
+     - The interferer bench typed out eighty device names.
+     - minor
+     - Probe names built in loops over the unit counts, stated once, and no
+       figure unless every unit current was found.
+     - reading; ``make interferer``
+     - Rewritten. ``make interferer`` gives feed_min_ratio = 0.271 at
+       ss_cold, a mean feed of 599 uA a side.

@@ -11,7 +11,12 @@ switches and their res_high_po loads carry less current for the same gain. An
 AC-coupled, self-biased CMOS limiter squares the LO with fast edges, so the
 window in which both switches of a pair conduct stays short. A beta-multiplier
 bias with start-up and enable, and an nfet_01v8_lvt source-follower IF buffer
-complete the macro. A power-down pin stops all current but leakage.
+complete the macro. A power-down pin stops all current but leakage. A
+3 pF kit capacitor across the load nodes keeps the sum product and the LO
+ripple out of the IF buffer. jq_core, the transconductor, quad, loads and
+their capacitors, is drawn common-centroid in Magic and signed off on its
+extraction. jarrah-quad has no digital logic: pd drives the blocks' enables
+directly.
 
 ```
  lo_p,lo_n --> jq_limiter --lo_gp,lo_gn--> +------------- jq_core -------------+
@@ -33,49 +38,93 @@ complete the macro. A power-down pin stops all current but leakage.
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas
-and estimated wire capacitance); none comes from the model or from an
-extracted layout yet. Each was made by the sign-off run of this release,
-`signoff run signoff/jarrah_quad.toml` as called by `make check`, at the four
-corners of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high
-R and C), ss_hot (1.62 V, 125 C, low R and C) and ff_hot (1.98 V, 125 C, low R
-and C). The worst corner is given, with the spread over the corners.
+The figures below come from `signoff run signoff/jarrah_quad.toml` (the
+sign-off run) and `signoff run signoff/jq_core.toml` (the core's run) of this
+release, as called by `make check`, at the four corners of the
+specification: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C),
+ss_hot (1.62 V, 125 C, low R and C) and ff_hot (1.98 V, 125 C, low R and C).
+The worst corner is given, with the spread over the corners.
 
-| Row | Limit | Result, worst corner | Range over corners | Source |
+jq_core is drawn, and every deck of both runs simulates the jq_core netlist
+that Magic extracts from the layout in the same run (capacitance only), with
+the limiter, the bias and the IF buffer as schematics. The noise bench is the
+exception: its estimator sorts each device's noise by the schematic's
+instance names, so it simulates jq_core's schematic and adds the extracted
+wiring capacitance of the quad source and load nodes as lumped capacitors.
+signoff labels a figure "on the schematic" whenever any block of its netlist
+is a schematic, so its table says so for the rows below that use the
+extracted core too; the core's run, which holds the gain row on the extracted
+core with no other row, says "extracted netlists".
+
+| Row | Limit | Result, worst corner | Range over corners | Netlist of jq_core |
 |---|---|---|---|---|
-| conversion gain to the IF pins, tt (function_tt) | at least 3 dB | 6.91 dB | tt only | schematic |
-| conversion gain to the IF pins (function) | at least 3 dB | 4.86 dB at ss_hot | 4.86 to 7.03 dB | schematic |
-| voltage conversion gain at the load nodes (gain) | at least 6 dB | 6.60 dB at ss_hot | 6.60 to 8.28 dB | schematic |
-| DSB noise figure at 4 MHz (nf_dsb) | at most 15 dB | 9.89 dB at ss_hot | 8.11 to 9.89 dB | schematic estimate |
-| DSB noise figure at 500 kHz (nf_dsb_500k, stretch) | at most 18 dB | 10.32 dB at ss_hot | 8.75 to 10.32 dB | schematic estimate |
+| conversion gain to the IF pins, tt (function_tt) | at least 3 dB | 7.27 dB | tt only | extracted |
+| conversion gain to the IF pins (function) | at least 3 dB | 5.39 dB at ss_hot | 5.39 to 7.67 dB | extracted |
+| voltage conversion gain at the load nodes (gain) | at least 6 dB | 7.11 dB at ss_hot | 7.11 to 9.05 dB | extracted, in both runs |
+| DSB noise figure at 4 MHz (nf_dsb) | at most 15 dB | 9.60 dB at ss_hot | 7.49 to 9.60 dB | schematic with extracted wiring, estimate |
+| DSB noise figure at 500 kHz (nf_dsb_500k, stretch) | at most 18 dB | 10.00 dB at ss_hot | 8.11 to 10.00 dB | schematic with extracted wiring, estimate |
 | IIP3 (iip3) | at least -8 dBm | not measured, the model is not built | | model |
 | model against transistors (model_gain) | at most 0.5 dB | not measured, the model is not built | | model |
-| wake-up (wake) | at most 2 us | 0.56 us at ss_cold | 0.38 to 0.56 us | schematic |
-| power-down current with LO (pd_current) | at most 5 uA | 0.15 uA at ff_hot | 0.0002 to 0.15 uA | schematic |
-| LO leakage, worst of 20 mismatch samples (lo_leakage) | at most -55 dBm | -86.8 dBm at tt | tt only | schematic |
-| supply current (supply, supply_stretch) | at most 6 mA, stretch 4 mA | 3.55 mA | tt only | schematic |
-| bias start-up (bias_startup) | at most 1 us | 0.038 us at ss_cold | 0.021 to 0.038 us | schematic |
-| limiter phase margin (limiter_pm) | at least 45 deg | 71.3 deg at ss_hot | 71.3 to 88.6 deg | schematic |
+| wake-up (wake) | at most 2 us | 0.56 us at ss_cold | 0.44 to 0.56 us | extracted |
+| power-down current with LO (pd_current) | at most 5 uA | 0.15 uA at ff_hot | 0.0001 to 0.15 uA | extracted |
+| LO leakage, worst of 20 mismatch samples (lo_leakage) | at most -55 dBm | -83.5 dBm at tt | tt only | extracted |
+| supply current (supply, supply_stretch) | at most 6 mA, stretch 4 mA | 3.69 mA | tt only | extracted |
+| bias start-up (bias_startup) | at most 1 us | 0.054 us at ss_cold | 0.027 to 0.054 us | extracted |
+| limiter phase margin (limiter_pm) | at least 45 deg | 71.3 deg at ss_hot | 71.3 to 88.6 deg | not in the bench |
 
 The noise figure is an estimate, because ngspice has no periodic noise
 analysis. The noise bench combines .noise runs at a steady point (quad gates
 held at the LO high and low levels measured in a transient) and at the
-crossing level, weighted by the switching window, and sorts each device's
-density by instance name. The supply current at the other corners is 2.43 mA
-(ss_cold), 4.71 mA (ss_hot) and 5.51 mA (ff_hot); the specification bounds it
-at tt only.
+crossing level, weighted by the switching window. The supply current at the
+other corners is 2.68 mA (ss_cold), 4.83 mA (ss_hot) and 5.56 mA (ff_hot);
+the specification bounds it at tt only. The three planted faults of the
+sign-off run and the layout fault of the core's run are caught.
 
-The noise and wake benches also print the design margins of the plan in the
-same run. The conducting switch keeps V_DS - V_DSAT - 0.1 V of at least
-0.04 V (ss_hot), and the Gm device keeps V_DS - V_DSAT of at least 0.05 V at
-the LO crossing (ss_hot). The quad gates stay between -0.11 V (ss_hot) and
-1.72 V (ff_hot) through power-down and wake-up.
+The noise bench also prints the design margins of the plan. The conducting
+switch keeps V_DS - V_DSAT - 0.1 V of at least 0.033 V, and the Gm device
+keeps V_DS - V_DSAT of at least 0.030 V at the LO crossing, both at ss_hot.
+The quad gates stay between -0.17 V (ss_hot) and 1.72 V (ff_hot) through
+power-down and wake-up.
+
+Outside the sign-off run, `make twotone` runs two tones of -25 dBm available
+each, 1 MHz apart, on the extracted core at the four corners, and `make
+crossings` runs each block's shortest bench at the four crossings of the
+specification's ranges (ss with high R at 125 C and 1.62 V, ff with low R at
+125 C and 1.62 V, ff with high R at -40 C and 1.98 V, ss with low R at -40 C
+and 1.98 V). Their figures are recorded in `doc/design_notes.rst`.
+In the two-tone runs the IIP3 at the IF pins is -1.55 dBm at worst (ss_hot)
+and 1.62 dBm at tt, and at the load nodes -0.42 dBm at worst (ss_cold). At
+the crossings every row held, with the gain at the load nodes at 7.69 dB or
+more and the stretch supply row missed only at ff with 1.62 V and 125 C
+(4.77 mA), which the specification bounds at tt alone.
+
+On this machine (8 cores) `make check` took CI_TIME, of which the sign-off
+run took MAIN_TIME and the core's run CORE_TIME.
 
 Open items stand in `signoff/pending`: the Verilog-A model with its linearity
-and model benches, the layout of jq_core with the benches that must take its
-extraction, the planted model and layout faults, the crossing runs and the
-datasheet plots. Until they are built the verdict is SIGNOFF OPEN, which is
-not a sign-off.
+and model benches (rows iip3 and model_gain), the planted bias fault that the
+model must catch, and the datasheet with its plots. Until they are built the
+verdict of the sign-off run is SIGNOFF OPEN, which is not a sign-off. The
+core's run reads SIGNOFF PASS.
+
+## Layout
+
+![jq_core](doc/jq_core_layout.png)
+
+jq_core is drawn by `layout/jq_core.tcl` from the kit's device generators,
+and measures 100.8 um by 95.5 um, an area of 9625 um2 (jq_core.area_um2 in
+the core's run). The input capacitors and the vgm decoupling capacitor form
+the bottom row, with the gate bias resistors above them. The Gm units stand
+in two ABBA rows, mirrored, each unit over its own degeneration segment and
+with a dummy at each end. The bleed sources form two ABBA rows in one n-well.
+The quad's 32 units stand in two rows (ABCDABCD DCBADCBA over CDABCDAB
+BADCDCBA), so that all four switch centroids coincide and each LO phase and
+each output see the same neighbours. The loads are interdigitated (dummy, P,
+N, N, P, dummy), and the filter capacitors sit symmetrically beside the quad.
+The LO lines leave at the top edge and never cross the RF or gate wiring, so
+no shield was needed. The extraction finds no capacitance from lo_gp or lo_gn
+to rf_p, rf_n or the Gm gates. `make picture` renders the layout to the PNG
+above.
 
 ## Design files
 
@@ -83,38 +132,52 @@ not a sign-off.
 |---|---|
 | `cells/jarrah_quad.spice` | top level, connecting the blocks, with the estimated wire capacitance between them (hand-written) |
 | `cells/jq_limiter.spice`, `cells/jq_ifbuf.spice` | LO limiter and IF buffer (hand-written) |
-| `cells/jq_gm.spice`, `jq_quad.spice`, `jq_load.spice`, `jq_core.spice`, `jq_bias.spice` | transconductor with bleed, switching quad, loads, the core that will be drawn, and the bias; typed out by `cells/make_cells.tcl` from its size parameters, because they repeat unit devices |
+| `cells/jq_gm.spice`, `jq_quad.spice`, `jq_load.spice`, `jq_core.spice`, `jq_bias.spice` | transconductor with bleed, switching quad, loads, the drawn core with its filter and decoupling capacitors, and the bias; typed out by `cells/make_cells.tcl` from its size parameters, because they repeat unit devices |
+| `layout/jq_core.tcl` | Magic script that draws jq_core from the kit's device generators and writes `build/layout/jq_core.gds`; its sizes are set once at its top, under the names of `cells/make_cells.tcl` |
+| `layout/render.py` | renders the built layout to `doc/jq_core_layout.png` with KLayout's Python module |
 | `benches/` | ngspice decks, the shared source and load fixture, and the Tcl noise and wake-up measurements |
-| `tcl/jqmeasure/` | measurement package: ngspice file readers, noise-figure estimator, switch-pair, slope, tone and wake-up measurements |
+| `tcl/jqmeasure/` | measurement package: ngspice file readers, noise-figure estimator, switch-pair, slope, tone and wake-up measurements, and the reader of extracted wiring capacitance |
 | `tests/` | tests of the measurement package; their inputs in `tests/cases/`, where two small decks are simulated into `build/cases` by `tests/make_cases.tcl` before each test run; the planted faults in `tests/faults/` |
-| `doc/` | design review and design notes |
+| `signoff/` | the two sign-off configurations, the copies of their locked limits and the open items |
+| `crossings/jarrah_quad.toml` | the crossing corners, kept outside `signoff/` so that the sign-off run does not take them |
+| `doc/` | design review, design notes and the layout picture |
 
 ## Sign-off
 
 The project is signed off by `signoff`, a tool that the project needs and does
 not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands on the list of open items
-in `signoff/pending`, with its reason. The configuration is
-`signoff/jarrah_quad.toml`, which includes the locked limits in
-`signoff/jarrah_quad.limits.toml`.
+in `signoff/pending`, with its reason. There are two configurations:
+`signoff/jq_core.toml` (kind analog) holds the drawn core to DRC in KLayout's
+deck and Magic, to LVS against its schematic and to the gain row on its
+extraction, and `signoff/jarrah_quad.toml` (kind models) holds the whole
+macro to every row of the specification. Each includes its locked limits
+(`signoff/jq_core.limits.toml`, `signoff/jarrah_quad.limits.toml`).
 
-The test command is `make check`. It runs the measurement package's tests
-(`tclsh tests/all.tcl`) and then `signoff run signoff/jarrah_quad.toml`.
-`.ci/run` installs what it needs, prints the open items and runs `make check`.
+The test command is `make check`. It rebuilds and compares the generated
+cells, draws the layout, runs the measurement package's tests (`tclsh
+tests/all.tcl`) and then `signoff run signoff/jq_core.toml` and `signoff run
+signoff/jarrah_quad.toml`. `.ci/run` installs what it needs, prints the open
+items and runs `make check`.
 
 | Target | Action |
 |---|---|
 | `make build` | rebuilds the generated cells and compares them with the committed ones |
+| `make layout` | draws jq_core into `build/layout/jq_core.gds` |
+| `make picture` | renders the layout to `doc/jq_core_layout.png` |
 | `make sim` | conversion bench at one corner (`CORNER=tt` by default) |
-| `make interferer` | two -25 dBm interferers at ss_cold, printing the lowest switch-pair feed |
+| `make interferer` | two -25 dBm interferers at ss_cold on the schematic, printing the lowest switch-pair feed |
+| `make twotone` | two -25 dBm tones 1 MHz apart at the four corners, printing the IIP3 and IM3 at the load nodes and the IF pins, and IM2 |
+| `make crossings` | each block's shortest bench at the four crossings, with a summary that fails on a failed run or a missed row (use `-j2` at most) |
 | `make test` | tests of the measurement package |
-| `make check` | tests, then the whole sign-off run |
+| `make check` | all of the above that CI runs, then both sign-off runs |
 | `make pending` | prints the open items |
 
 ## Tools
 
-The sign-off and the benches need signoff, ngspice, tclsh 8.6 with tcltest,
-GNU make, patch and cmp, and the SKY130 PDK under `$PDK_ROOT`. `.ci/run`
-installs make, patch, Tcl and diffutils from the distribution where they are
-missing. Magic, Netgen, KLayout and OpenVAF will be needed for the layout and
-the model, which are not built yet.
+The sign-off and the benches need signoff, ngspice, Magic, Netgen, KLayout,
+tclsh 8.6 with tcltest, GNU make, patch and cmp, and the SKY130 PDK under
+`$PDK_ROOT`. `.ci/run` installs make, patch, Tcl and diffutils from the
+distribution where they are missing and stops if another tool is missing.
+`make picture` needs KLayout's Python module (`$PYTHON_EXE`). OpenVAF will be
+needed for the model, which is not built yet.
