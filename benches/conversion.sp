@@ -2,7 +2,8 @@ jarrah_quad conversion gain, rf at -40 dBm available
 .include fixture.spice
 
 * the blocks around jq_core, for the drawn core's own run; the whole-macro
-* run supplies its listed cells itself and drops these copies
+* run supplies its listed cells itself, and ngspice then ignores the second,
+* identical copies of jq_limiter's inner chain and keeper with a warning
 .include ../cells/jq_limiter.spice
 .include ../cells/jq_bias.spice
 .include ../cells/jq_ifbuf.spice

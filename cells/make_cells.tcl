@@ -204,7 +204,7 @@ lappend lines [mos xmp2 pb pb vdd vdd pfet_01v8 $pu_w $pu_l]
 lappend lines {}
 
 lappend lines {* start-up}
-lappend lines [mos xsu_up kick pd vdd vdd pfet_01v8 0.42 8.0 "weak pull-up, 1 to 2 uA while enabled, which the detector outruns at ff and -40 C"]
+lappend lines [mos xsu_up kick pd vdd vdd pfet_01v8 0.42 8.0 "weak pull-up, long so that the detector outruns it at ff and -40 C"]
 lappend lines [mos xsu_det kick nd vss vss nfet_01v8 10.0 $bm_l "outruns the pull-up once the loop runs"]
 lappend lines [mos xsu_pd kick pd vss vss nfet_01v8 0.5 0.15]
 lappend lines [mos xsu_inj pb kick vss vss nfet_01v8 0.5 0.5 "pulls pb low to turn the mirror on"]

@@ -139,10 +139,11 @@ IF pins less linear than the load nodes (R2-1)
    each load node sees one bottom plate. With 700 ohm loads the differential
    pole is near 38 MHz, 0.05 dB of loss at 4 MHz and 27 dB of rejection at
    the sum product. A common-mode capacitor was not added, because the IF
-   load sits between the pins. With the filter in place the IF pins read
-   within 0.6 dB of the load nodes in the two-tone bench (``twotone``,
-   1.32 against 1.71 dBm at tt and -1.28 against -0.89 dBm at ss_cold before
-   the gain repair below), so the buffer sinks keep their 0.25 mA. The
+   load sits between the pins. With the filter in place, and before the gain
+   repair below, ``signoff sim signoff/jarrah_quad.toml twotone --corner tt``
+   and ``--corner ss_cold`` on the schematic read the IF pins at 1.32 against
+   1.71 dBm at the load nodes (tt) and -1.28 against -0.89 dBm (ss_cold), so
+   the buffer sinks keep their 0.25 mA. The
    figures of ``make twotone`` on the extracted core are given below.
 
 Gain margin at ss_hot (R2-2)

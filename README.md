@@ -93,7 +93,9 @@ specification's ranges (ss with high R at 125 C and 1.62 V, ff with low R at
 125 C and 1.62 V, ff with high R at -40 C and 1.98 V, ss with low R at -40 C
 and 1.98 V). Their figures are recorded in `doc/design_notes.rst`.
 In the two-tone runs the IIP3 at the IF pins is -1.55 dBm at worst (ss_hot)
-and 1.62 dBm at tt, and at the load nodes -0.42 dBm at worst (ss_cold). At
+and 1.62 dBm at tt, and at the load nodes -0.42 dBm at worst (ss_cold). The
+IF pins stay within 0.6 dB of the load nodes except at ss_hot, where they are
+1.9 dB below them; that misses the aim of 1 dB, and its cause is not found. At
 the crossings every row held, with the gain at the load nodes at 7.69 dB or
 more and the stretch supply row missed only at ff with 1.62 V and 125 C
 (4.77 mA), which the specification bounds at tt alone.
@@ -123,8 +125,8 @@ BADCDCBA), so that all four switch centroids coincide and each LO phase and
 each output see the same neighbours. The loads are interdigitated (dummy, P,
 N, N, P, dummy), and the filter capacitors sit symmetrically beside the quad.
 The LO lines leave at the top edge and never cross the RF or gate wiring, so
-no shield was needed. The extraction finds no capacitance from lo_gp or lo_gn
-to rf_p, rf_n or the Gm gates. `make picture` renders the layout to the PNG
+no shield was needed. The extraction of the core's run finds no capacitance
+from lo_gp or lo_gn to rf_p, rf_n or the Gm gates. `make picture` renders the layout to the PNG
 above.
 
 ## Design files
