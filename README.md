@@ -100,9 +100,9 @@ the crossings every row held, with the gain at the load nodes at 7.69 dB or
 more and the stretch supply row missed only at ff with 1.62 V and 125 C
 (4.77 mA), which the specification bounds at tt alone.
 
-`.ci/run` on a clean clone of this release took 19 minutes on 8 cores: the
-core's run about 3.5 minutes (its gain row 189 s) and the sign-off run about
-15.5 minutes (its rows 672 s and its faults 268 s).
+`.ci/run` on a clean clone of this release took 17.6 minutes on 8 cores: the
+core's run about 3.5 minutes (its gain row 185 s) and the sign-off run about
+14.5 minutes (its rows 617 s and its faults 245 s).
 
 Open items stand in `signoff/pending`: the Verilog-A model with its linearity
 and model benches (rows iip3 and model_gain), the planted bias fault that the
