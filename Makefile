@@ -11,7 +11,7 @@ CROSSING_CORNERS := ss_hot_high ff_hot_low_vdd ff_cold_high ss_cold_low
 CROSSING_BENCHES := conversion startup limiter_loop sleep wakeup
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),$(corner)/$(bench)))
 
-.PHONY: all build layout picture sim interferer twotone $(TWOTONE_RUNS) crossings test check pending clean FORCE
+.PHONY: all build model layout picture sim interferer twotone $(TWOTONE_RUNS) crossings plots test check pending clean FORCE
 
 all: build layout
 
@@ -20,6 +20,10 @@ build:
 	mkdir -p build/cells
 	tclsh cells/make_cells.tcl build/cells
 	for cell in $(GENERATED); do cmp build/cells/$$cell.spice cells/$$cell.spice || exit 1; done
+
+model:
+	mkdir -p build/model
+	openvaf model/jq_mixer.va -o build/model/jq_mixer.osdi
 
 # magic exits 0 even when the script stops, so the gds is removed first and must be there after
 layout:
@@ -69,12 +73,26 @@ build/crossings/%.log: FORCE layout
 	mkdir -p $(@D)
 	signoff sim $(CROSSING_CONFIG) $(*F) --corner $(*D) -j 1 --out build/crossings/$* > $@ 2>&1; echo "signoff sim exit $$?" >> $@
 
+# datasheet plots, outside CI. Each run has its own folder, named bench-corner,
+# because signoff sim empties its folder first
+PLOT_RUNS := linearity-tt noise-ss_hot wakeup-tt
+
+plots: model layout $(PLOT_RUNS:%=build/plots/%)
+	@command -v gnuplot >/dev/null || { \
+		sudo=$$(test "$$(id -u)" -eq 0 || echo sudo); \
+		$$sudo apt-get install -y gnuplot-nox || { $$sudo apt-get update && $$sudo apt-get install -y gnuplot-nox; }; \
+	}
+	tclsh doc/plots.tcl build/plots doc
+
+build/plots/%: FORCE model layout
+	signoff sim $(CONFIG) $(firstword $(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --out $@
+
 FORCE:
 
 test:
 	tclsh tests/all.tcl
 
-check: build layout test
+check: build model layout test
 	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 

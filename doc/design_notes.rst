@@ -286,3 +286,65 @@ The crossings are ss with high resistors and capacitors at 125 C and 1.62 V
 1.55 V (ff_cold_high), and the quad gates between -0.17 V (ss_cold_low) and
 1.67 V (ss_hot_high) through power-down and wake-up. The start-up injector
 carried at most 1.8e-5 uA at the end of any start-up run.
+
+Model
+-----
+
+The figures below come from ``signoff sim signoff/jarrah_quad.toml linearity``
+and ``model`` at each corner on the extracted core, the runs that the
+sign-off run repeats.
+
+Transconductor fit through the clip
+   The first fit took a3/a1 from a vgm sweep of 0.3 V each side of the
+   operating point. At tt it read -1.63 per V squared, and the model's IIP3
+   was -2.3 dBm against 2.1 dBm for the transistors at the load nodes. The
+   sweep shows why: each side's switch current falls to zero 0.12 V below
+   the operating point, where the bleed takes all of the Gm device's
+   current, so the odd-power fit was bent by the clip and by triode at the
+   top of the sweep. The fit now covers only the span over which both sides
+   keep half their rest current (0.108 V of differential gate voltage at tt,
+   0.052 V at ss_hot), with 1 mV steps. a3/a1 then reads -0.51 per V squared
+   at tt, and the clip stays in the model as the switch pair's zero-current
+   limit.
+
+Agreement with the transistors
+   The model bench puts the model within 0.155 dB (tt), 0.143 (ss_cold),
+   0.069 (ss_hot) and 0.174 dB (ff_hot) of the extracted core at the load
+   nodes. The model's IIP3 at the IF pins is 2.60, 0.71, -2.51 and 4.00 dBm
+   against 1.62, -1.00, -1.55 and 3.03 dBm in ``make twotone``, and at the
+   load nodes 2.80, 1.04, -0.99 and 4.16 dBm against 2.08, -0.42, 0.32 and
+   3.37 dBm. The 1 dB aimed for is met at tt (0.98 dB) and at ss_hot, the
+   worst corner (0.96 dB), and missed at ss_cold (1.71 dB), where the model
+   is optimistic. The model's static cubic does not hold the transistors'
+   higher-order and frequency-dependent terms, which is the likeliest part
+   of the difference, but it was not separated.
+
+IF pins at ss_hot
+   The buffer fit explains the 1.9 dB gap between the load nodes and the IF
+   pins at ss_hot that the trials under R2-1 did not. The DC sweep of
+   jq_ifbuf with the IF load gives a cubic term of -0.0706 per V squared at
+   ss_hot against -0.0024 at tt, at an output common mode of 0.38 V against
+   0.69 V, and the model loses 1.5 dB between the two places at ss_hot and
+   at most 0.3 dB at the other corners. Which device of the buffer makes the
+   term has not been traced.
+
+Planted bias slip
+   The plan's example, vgm and nbias swapped at the top level, and the
+   replica four times too wide of DR10 were not used. With the bleed, any
+   loss of Gm current comes out of the switch current, so the slip chosen is
+   the one that a copied unit makes: the Gm replica drawn as a whole unit
+   (w=2.5) on the current of half a unit. Run on a copy with the patch, the
+   switch current at rest fell from 0.71 to 0.18 mA at tt, and the model's
+   IIP3 at the IF pins read -14.8 dBm (tt), -15.7 (ss_cold), -7.9 (ss_hot)
+   and -12.1 dBm (ff_hot). ``signoff sim signoff/jarrah_quad.toml twotone
+   --corner tt`` on the same copy gave -13.4 dBm at the IF pins, so the model
+   follows the slip to within 1.4 dB. The fault is
+   ``tests/faults/gm_replica_full_unit.patch``, judged on the iip3 row.
+
+LO input impedance
+   The LO port's small-signal admittance at 429.92 MHz, from an .ac run of
+   the macro about its operating point, has a negative susceptance at tt,
+   ss_hot and ff_hot, which a parallel capacitance cannot describe. The
+   linearity bench therefore prints the LO input impedance as its real and
+   imaginary parts. Why the limiter's first stage looks inductive there was
+   not studied.

@@ -61,8 +61,10 @@ bench or part does not exist yet, and such an item stands in
      - serious
      - a3/a1 from a DC sweep through vgm, a1 and the input factor from .ac runs
        of jq_core at the LO high level.
-     - model_gain row (model not built yet)
-     - Not built yet, listed with the model_gain row.
+     - model_gain row at every corner
+     - Met in the sign-off run: the model is within 0.17 dB of the extracted
+       core at every corner (0.07 dB at ss_hot). a1 from .ac (7.09 mS at tt)
+       and from the DC sweep (6.86 mS) differ by 3%.
    * - DR5
      - Switch flicker noise weighted by w, as for white noise, read 10 to 30
        times high.
@@ -113,8 +115,12 @@ bench or part does not exist yet, and such an item stands in
      - moderate
      - The circuit fault that must move a model figure is chosen and shown to
        cross the iip3 or model_gain limit.
-     - faults check (model not built yet)
-     - Not built yet, listed.
+     - faults check of the sign-off run
+     - The replica drawn as a whole Gm unit (tests/faults/gm_replica_full_unit.patch)
+       leaves each switch pair a quarter of its rest current at tt, and the
+       model's IIP3 falls to -14.8 dBm at tt, -15.7 at ss_cold and -12.1 at
+       ff_hot (-7.9 at ss_hot). The transistors give -13.4 dBm at tt. Caught
+       in the sign-off run.
    * - DR11
      - vlo_dc as a switch V_GS plus a fixed drop did not track the Gm device's
        own headroom need.
@@ -131,11 +137,12 @@ bench or part does not exist yet, and such an item stands in
      - serious
      - Read the two-tone case on transistors, and give the model a clip at
        zero switch current with two tones of -25 dBm each.
-     - interferer bench at every corner (feed_min_ratio); iip3 row once the
-       model exists
-     - Already handled in the circuit: the feed of each pair keeps 25% of its
-       mean at the two-tone peak at ss_cold (interferer bench). The model part
-       is not built yet and is listed with the iip3 row.
+     - interferer bench at ss_cold (feed_min_ratio); iip3 row on the model
+     - Handled in the circuit: the feed of each pair keeps 27% of its mean at
+       the two-tone peak at ss_cold (``make interferer``). The model clips
+       each pair at zero switch current, reads its currents from the load
+       resistors with vbleed held, and runs two tones of -25 dBm each. The iip3
+       row is met in the sign-off run (-2.51 dBm at worst, ss_hot).
    * - SR2
      - Gain and LO leakage are required from the extracted core, but every deck
        simulates the schematic, which holds no LO-to-RF coupling of the layout.
@@ -171,12 +178,14 @@ bench or part does not exist yet, and such an item stands in
        jq_core, a pole near 38 MHz. A transistor two-tone bench prints the
        IIP3 at the load nodes and at the IF pins.
      - ``make twotone`` (benches/twotone.sp) at the four corners; the iip3
-       row on the model once it exists
+       row on the model
      - Recorded in the design notes. IIP3 at the IF pins -1.55 dBm at worst
        (ss_hot), at the load nodes -0.42 dBm at worst (ss_cold). The IF pins
-       are within 0.6 dB of the load nodes except at ss_hot (1.9 dB), whose
-       cause three trials did not find. The iip3 row waits for the model and
-       is listed.
+       are within 0.6 dB of the load nodes except at ss_hot (1.9 dB). The
+       model traces that gap to the buffer's DC transfer at ss_hot, whose
+       cubic term is about 30 times that at tt (design notes). The iip3 row on the
+       model at the IF pins is met in the sign-off run, -2.51 dBm at worst
+       (ss_hot), within 1 dB of the transistors at tt and ss_hot.
    * - R2-2
      - The gain row had 0.6 dB to spare at ss_hot on the schematic, with the
        conducting switch at its triode edge and 20 fF guesses on the quad

@@ -1,0 +1,359 @@
+jarrah-quad datasheet
+=====================
+
+jarrah-quad is a double-balanced Gilbert-cell downconversion mixer macro for
+the 433.92 MHz receiver of an automotive remote-keyless-entry and
+tyre-pressure chip, on SKY130 at transistor level. A 429.92 MHz LO (low-side
+injection) converts the RF input to a 4 MHz IF. A resistively degenerated
+pseudo-differential transconductor feeds an nfet_01v8 switching quad, and
+pfet bleed sources carry half of the transconductor current, so the switches
+and their res_high_po loads carry less current for the same gain. An
+AC-coupled, self-biased CMOS limiter squares the LO, a beta-multiplier bias
+with start-up sets every current, and an nfet_01v8_lvt source-follower
+buffer drives the IF pins. A 3 pF capacitor across the load nodes filters
+the sum product and the LO ripple before the buffer.
+
+jarrah-quad contains no digital logic. The pd pin drives the enables of the
+blocks directly, so there is no RTL, no Icarus testbench and no OpenROAD flow.
+
+Block diagram
+-------------
+
+::
+
+   lo_p,lo_n --> jq_limiter --lo_gp,lo_gn--> +------------- jq_core -------------+
+                     ^    (AC-coupled)        | jq_gm + bleed -> jq_quad -> jq_load |--out_p,out_n--> jq_ifbuf --> if_p,if_n
+   rf_p,rf_n ---------|---------------------> |                                     |                    ^
+                      | vlo_dc                +---------^----------------^----------+                    |
+   pd ----------> jq_bias --------------------------- vgm ------------ vbleed               nbias ------'
+
+jq_core (the transconductor, the quad, the loads and their capacitors) is
+drawn common-centroid and signed off on its extraction. The limiter, the
+bias and the IF buffer are schematics.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - pd
+     - input
+     - power-down, active high, CMOS levels
+   * - rf_p, rf_n
+     - input
+     - RF, AC-coupled inside, from a 200 ohm differential source
+   * - lo_p, lo_n
+     - input
+     - LO sine, AC-coupled inside, 0.4 Vpp differential through 50 ohm a side
+   * - if_p, if_n
+     - output
+     - IF, for 2 pF and 20 kohm between the pins
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply vdd
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 125 C
+   * - RF
+     - 433.92 MHz from 200 ohm differential
+   * - LO
+     - 429.92 MHz, 0.4 Vpp differential from 50 ohm a side
+   * - IF load
+     - 20 kohm in parallel with 2 pF, between the pins
+
+The characteristics below hold at four corners: tt (1.8 V, 27 C), ss_cold
+(1.62 V, -40 C, high R and C), ss_hot (1.62 V, 125 C, low R and C) and ff_hot
+(1.98 V, 125 C, low R and C). Typical is tt, and minimum and maximum are
+taken over the four corners.
+
+Characteristics
+---------------
+
+Each figure names its source: "extraction" for jq_core extracted from its
+layout (capacitance only) with the other blocks as schematics, "schematic"
+for a schematic estimate, and "model" for the Verilog-A model. The runs are
+``signoff run signoff/jarrah_quad.toml`` of this release (the sign-off run),
+``signoff run signoff/jq_core.toml`` (the core's run) and ``make twotone``,
+which runs the twotone bench on the extracted core at the four corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 8 8 7 18 21
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+     - Run
+   * - Conversion gain, source EMF to IF pins, RF at -40 dBm
+     - 5.39
+     - 7.27
+     - 7.67
+     - dB
+     - extraction
+     - sign-off run, conversion
+   * - Voltage conversion gain, source EMF to load nodes
+     - 7.11
+     - 8.58
+     - 9.05
+     - dB
+     - extraction
+     - sign-off run, conversion; core's run
+   * - DSB noise figure, 4 MHz IF
+     - 7.49
+     - 8.32
+     - 9.60
+     - dB
+     - schematic estimate with extracted wiring
+     - sign-off run, noise
+   * - DSB noise figure, 500 kHz IF
+     - 8.11
+     - 8.80
+     - 10.00
+     - dB
+     - schematic estimate with extracted wiring
+     - sign-off run, noise
+   * - IIP3, available power from 200 ohm, at the IF pins
+     - -2.51
+     - 2.60
+     - 4.00
+     - dBm
+     - model
+     - sign-off run, linearity
+   * - IIP3 at the IF pins
+     - -1.55
+     - 1.62
+     - 3.03
+     - dBm
+     - extraction
+     - ``make twotone``
+   * - IIP3 at the load nodes
+     - -0.99
+     - 2.80
+     - 4.16
+     - dBm
+     - model
+     - sign-off run, linearity
+   * - IIP3 at the load nodes
+     - -0.42
+     - 2.08
+     - 3.37
+     - dBm
+     - extraction
+     - ``make twotone``
+   * - Model gain error at the load nodes
+     - 0.07
+     - 0.16
+     - 0.17
+     - dB
+     - model against extraction
+     - sign-off run, model
+   * - Supply current
+     - 2.68
+     - 3.69
+     - 5.56
+     - mA
+     - extraction
+     - sign-off run, conversion
+   * - Power-down current, LO applied
+     - 0.0001
+     - 0.0003
+     - 0.15
+     - uA
+     - extraction
+     - sign-off run, sleep
+   * - Wake-up, pd falling to gain within 1 dB
+     - 0.44
+     - 0.44
+     - 0.56
+     - us
+     - extraction
+     - sign-off run, wakeup
+   * - Bias start-up from the pd-high state
+     - 0.027
+     - 0.036
+     - 0.054
+     - us
+     - extraction
+     - sign-off run, startup
+   * - LO leakage into the 200 ohm source, worst of 20 mismatch samples
+     -
+     - -83.5
+     -
+     - dBm
+     - extraction, tt only
+     - sign-off run, leakage
+   * - Limiter phase margin
+     - 71.3
+     - 79.0
+     - 88.6
+     - deg
+     - schematic
+     - sign-off run, limiter_loop
+   * - RF input resistance in parallel form, differential, 433.92 MHz
+     - 39.6
+     - 43.2
+     - 46.4
+     - kohm
+     - extraction
+     - sign-off run, linearity
+   * - RF input capacitance in parallel form, differential, 433.92 MHz
+     - 71.7
+     - 72.4
+     - 72.6
+     - fF
+     - extraction
+     - sign-off run, linearity
+   * - LO input impedance, real part, differential, 429.92 MHz
+     - 10.2
+     - 11.6
+     - 36.4
+     - kohm
+     - schematic, small signal
+     - sign-off run, linearity
+   * - LO input impedance, imaginary part, differential, 429.92 MHz
+     - -42.5
+     - 8.0
+     - 16.5
+     - kohm
+     - schematic, small signal
+     - sign-off run, linearity
+   * - Area of the drawn core (jq_core)
+     -
+     - 9625
+     -
+     - um2
+     - layout, 100.8 um by 95.5 um
+     - core's run
+
+The supply current is specified at tt. The LO leakage is judged at tt on 20
+fixed-seed mismatch samples without trim. At 433.92 MHz the RF input is
+585 - j4997 ohm in series form at tt, so the 200 ohm source sees an almost
+open port and delivers nearly its full EMF to the gates. The LO input is
+the limiter's self-biased first stage, whose small-signal impedance moves
+widely over the corners while staying far above 50 ohm. It is driven from a
+low-impedance source and needs no match.
+
+The model's IIP3 at the IF pins is 0.98 dB above the transistors at tt and
+0.96 dB below them at ss_hot, the worst corner of both. At ss_cold it is
+1.71 dB above them. Between the load nodes and the IF pins the model loses
+1.5 dB of IIP3 at ss_hot and at most 0.3 dB elsewhere, because the buffer's
+DC transfer at ss_hot holds a cubic term (-0.071 per V squared) that is about 30
+times that at tt, at an output common mode of 0.38 V. Which device of the
+buffer makes it has not been traced. Sinks of twice the width did not raise
+the transistors' IF-pin figure at ss_hot.
+
+Curves
+------
+
+.. image:: plot_gain_if.png
+
+Conversion gain of the model at tt against the IF frequency, at the load
+nodes and at the IF pins (``make plots``). The 3 pF load filter sets the
+corner near 35 MHz.
+
+.. image:: plot_twotone.png
+
+Output tone and third-order product at the IF pins of the model at tt
+against the input power of each of two tones 1 MHz apart (``make plots``).
+
+.. image:: plot_noise.png
+
+Parts of the noise factor at ss_hot, the corner with the highest noise
+figure, from the noise bench (``make plots``).
+
+.. image:: plot_wakeup.png
+
+IF output at tt as pd falls at 0.2 us, on the extracted core (``make
+plots``).
+
+.. image:: jq_core_layout.png
+
+The drawn core (``make picture``).
+
+Power-down and wake-up
+----------------------
+
+With pd high every bias current stops, the limiter outputs rest low, and the
+coupling capacitors hold about 0 V, so the quad gates stay between -0.17 V
+and 1.72 V through power-down and wake-up. The macro then draws 0.15 uA at
+most (ff_hot, 1.98 V, 125 C, with the LO applied). When pd falls the bias
+loop is started by its injector within 0.054 us, and the IF reaches 1 dB of
+its final amplitude within 0.56 us (ss_cold). The start-up injector turns
+itself off once the loop runs.
+
+Behavioural model
+-----------------
+
+model/jq_mixer.va is Verilog-A for OpenVAF, built by ``make model``. It
+holds the RF input as a resistance and capacitance across the pins with the
+gates at kg times the pin voltage, a cubic transconductor (i = a1 v + a3 v^3)
+on top of the rest current i0 of each side, the output admittance (go, co)
+left on each quad source node, and a switch pair that takes gsw times its
+source drive and never a negative current. A tanh commutator of the quad
+gate difference over vx steers each side's current to the loads (rl to vdd
+on each side, cl across them). The IF buffer is a fitted stage of gain b1
+and cubic term b3 about the common mode vcm_if.
+
+The linearity and model benches fit these parameters at their corner from
+block simulations of the netlist that the run simulates. The quad gates are
+held at the LO levels measured in a transient of the transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Block simulation
+   * - a3/a1
+     - DC sweep of vgm with vbleed held, each side's current from its load
+       resistors, the pair taken as i(v) = I(V0 + v/2) - I(V0 - v/2), fitted
+       in odd powers over the span where both sides keep half their rest
+       current
+   * - rin, cin, kg, a1
+     - .ac from the source EMF at 433.92 MHz
+   * - gsw, go, co
+     - .ac with 1 A between the quad source nodes, and the share of it that
+       reaches the loads
+   * - vx
+     - DC sweep of the quad's gate difference about the crossing level
+   * - rl, cl
+     - .ac with 1 A between the load nodes at 4 MHz (rl) and 433.92 MHz (cl)
+   * - i0, vs0
+     - operating point with the quad gates held
+   * - b1, b3, vcm_if
+     - DC sweep of jq_ifbuf with the IF load
+
+The model's two-tone run takes its LO from one period of the quad gate
+waveform of the transistors, repeated. The model bench drives the model's
+gates with the whole gate waveform of its own transistor run.
+
+Not characterised
+-----------------
+
+The limiter, the bias and the IF buffer are not drawn, so their wiring is
+not in any figure. Image rejection (the I/Q pair comes later), the 1 dB
+compression point, RF-to-IF and LO-to-IF isolation, supply rejection, other
+LO amplitudes and IF loads, and mismatch in any figure but the LO leakage are
+not characterised. The noise figure is an estimate from .noise at two
+operating points, because ngspice has no periodic noise analysis. The
+crossings of the specification's ranges (ss with high R at 125 C, ff at 125 C
+and 1.62 V, ff with high R at -40 C, ss at 1.98 V and -40 C) were run by
+``make crossings`` outside the sign-off run, on conversion, start-up, limiter
+loop, wake-up and power-down, and every row held there. The stretch supply
+figure was 4.77 mA at ff, 1.62 V and 125 C.

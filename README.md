@@ -15,8 +15,11 @@ complete the macro. A power-down pin stops all current but leakage. A
 3 pF kit capacitor across the load nodes keeps the sum product and the LO
 ripple out of the IF buffer. jq_core, the transconductor, quad, loads and
 their capacitors, is drawn common-centroid in Magic and signed off on its
-extraction. jarrah-quad has no digital logic: pd drives the blocks' enables
-directly.
+extraction. A Verilog-A model of the core and the buffer, fitted at each
+corner from block simulations of the transistors, gives the third-order
+intercept. jarrah-quad has no digital logic: pd drives the blocks' enables
+directly, so there is no RTL, Icarus testbench or OpenROAD flow. The
+datasheet is `doc/datasheet.rst`.
 
 ```
  lo_p,lo_n --> jq_limiter --lo_gp,lo_gn--> +------------- jq_core -------------+
@@ -63,8 +66,8 @@ core with no other row, says "extracted netlists".
 | voltage conversion gain at the load nodes (gain) | at least 6 dB | 7.11 dB at ss_hot | 7.11 to 9.05 dB | extracted, in both runs |
 | DSB noise figure at 4 MHz (nf_dsb) | at most 15 dB | 9.60 dB at ss_hot | 7.49 to 9.60 dB | schematic with extracted wiring, estimate |
 | DSB noise figure at 500 kHz (nf_dsb_500k, stretch) | at most 18 dB | 10.00 dB at ss_hot | 8.11 to 10.00 dB | schematic with extracted wiring, estimate |
-| IIP3 (iip3) | at least -8 dBm | not measured, the model is not built | | model |
-| model against transistors (model_gain) | at most 0.5 dB | not measured, the model is not built | | model |
+| IIP3 at the IF pins (iip3) | at least -8 dBm | -2.51 dBm at ss_hot | -2.51 to 4.00 dBm | model, fitted on the extracted core |
+| model against transistors (model_gain) | at most 0.5 dB | 0.17 dB at ff_hot | 0.07 to 0.17 dB | model against extracted |
 | wake-up (wake) | at most 2 us | 0.56 us at ss_cold | 0.44 to 0.56 us | extracted |
 | power-down current with LO (pd_current) | at most 5 uA | 0.15 uA at ff_hot | 0.0001 to 0.15 uA | extracted |
 | LO leakage, worst of 20 mismatch samples (lo_leakage) | at most -55 dBm | -83.5 dBm at tt | tt only | extracted |
@@ -72,13 +75,24 @@ core with no other row, says "extracted netlists".
 | bias start-up (bias_startup) | at most 1 us | 0.054 us at ss_cold | 0.027 to 0.054 us | extracted |
 | limiter phase margin (limiter_pm) | at least 45 deg | 71.3 deg at ss_hot | 71.3 to 88.6 deg | not in the bench |
 
+The model's parameters come from block simulations of the run's own netlist
+at the same corner, inside the linearity and model benches (`benches/model_fit.tcl`).
+The linearity bench also prints the model's IIP3 at the load nodes (-0.99
+dBm at worst, ss_hot) and the RF and LO input impedances, and writes the
+model's two-tone and IF-frequency records for the datasheet's plots.
+
 The noise figure is an estimate, because ngspice has no periodic noise
 analysis. The noise bench combines .noise runs at a steady point (quad gates
 held at the LO high and low levels measured in a transient) and at the
 crossing level, weighted by the switching window. The supply current at the
 other corners is 2.68 mA (ss_cold), 4.83 mA (ss_hot) and 5.56 mA (ff_hot);
-the specification bounds it at tt only. The three planted faults of the
-sign-off run and the layout fault of the core's run are caught.
+the specification bounds it at tt only. The four planted faults of the
+sign-off run and the layout fault of the core's run are caught. One of them,
+`tests/faults/gm_replica_full_unit.patch`, draws the Gm replica as a whole
+unit in place of half of one; the switches are then left with a quarter of
+their rest current and clip on small signals, and the model's IIP3 falls to
+-14.8 dBm at tt (the extracted core in `make twotone` gives -13.4 dBm
+there).
 
 The noise bench also prints the design margins of the plan. The conducting
 switch keeps V_DS - V_DSAT - 0.1 V of at least 0.033 V, and the Gm device
@@ -94,21 +108,17 @@ specification's ranges (ss with high R at 125 C and 1.62 V, ff with low R at
 and 1.98 V). Their figures are recorded in `doc/design_notes.rst`.
 In the two-tone runs the IIP3 at the IF pins is -1.55 dBm at worst (ss_hot)
 and 1.62 dBm at tt, and at the load nodes -0.42 dBm at worst (ss_cold). The
-IF pins stay within 0.6 dB of the load nodes except at ss_hot, where they are
-1.9 dB below them; that misses the aim of 1 dB, and its cause is not found. At
+model reads 0.98 dB above them at tt and 0.96 dB below them at ss_hot, within
+the 1 dB aimed for at both, and 1.71 dB above them at ss_cold. The IF pins
+stay within 0.6 dB of the load nodes except at ss_hot, where they are 1.9 dB
+below them; that misses the aim of 1 dB. The model's buffer stage
+shows the same loss, because the buffer's DC transfer at ss_hot has a cubic
+term about 30 times that at tt, at an output common mode of 0.38 V. At
 the crossings every row held, with the gain at the load nodes at 7.69 dB or
 more and the stretch supply row missed only at ff with 1.62 V and 125 C
 (4.77 mA), which the specification bounds at tt alone.
 
-`.ci/run` on a clean clone of this release took 17.6 minutes on 8 cores: the
-core's run about 3.5 minutes (its gain row 185 s) and the sign-off run about
-14.5 minutes (its rows 617 s and its faults 245 s).
-
-Open items stand in `signoff/pending`: the Verilog-A model with its linearity
-and model benches (rows iip3 and model_gain), the planted bias fault that the
-model must catch, and the datasheet with its plots. Until they are built the
-verdict of the sign-off run is SIGNOFF OPEN, which is not a sign-off. The
-core's run reads SIGNOFF PASS.
+`signoff/pending` lists no open item in this release.
 
 ## Layout
 
@@ -138,12 +148,13 @@ above.
 | `cells/jq_gm.spice`, `jq_quad.spice`, `jq_load.spice`, `jq_core.spice`, `jq_bias.spice` | transconductor with bleed, switching quad, loads, the drawn core with its filter and decoupling capacitors, and the bias; typed out by `cells/make_cells.tcl` from its size parameters, because they repeat unit devices |
 | `layout/jq_core.tcl` | Magic script that draws jq_core from the kit's device generators and writes `build/layout/jq_core.gds`; its sizes are set once at its top, under the names of `cells/make_cells.tcl` |
 | `layout/render.py` | renders the built layout to `doc/jq_core_layout.png` with KLayout's Python module |
-| `benches/` | ngspice decks, the shared source and load fixture, and the Tcl noise and wake-up measurements |
-| `tcl/jqmeasure/` | measurement package: ngspice file readers, noise-figure estimator, switch-pair, slope, tone and wake-up measurements, and the reader of extracted wiring capacitance |
+| `model/jq_mixer.va` | Verilog-A model of jq_core and the IF buffer, compiled by OpenVAF into `build/model/jq_mixer.osdi` |
+| `benches/` | ngspice decks, the shared source and load fixture, the Tcl noise and wake-up measurements, and the linearity and model benches with their shared parameter fit (`model_fit.tcl`) |
+| `tcl/jqmeasure/` | measurement package: ngspice file readers, noise-figure estimator, switch-pair, slope, tone and wake-up measurements, the reader of extracted wiring capacitance, and the model's fits (odd-power and pair fits, small-signal parameters, intercept) |
 | `tests/` | tests of the measurement package; their inputs in `tests/cases/`, where two small decks are simulated into `build/cases` by `tests/make_cases.tcl` before each test run; the planted faults in `tests/faults/` |
 | `signoff/` | the two sign-off configurations, the copies of their locked limits and the open items |
 | `crossings/jarrah_quad.toml` | the crossing corners, kept outside `signoff/` so that the sign-off run does not take them |
-| `doc/` | design review, design notes and the layout picture |
+| `doc/` | datasheet, design review, design notes, the plots and the layout picture; `doc/plots.tcl` writes the plots |
 
 ## Sign-off
 
@@ -158,7 +169,7 @@ macro to every row of the specification. Each includes its locked limits
 (`signoff/jq_core.limits.toml`, `signoff/jarrah_quad.limits.toml`).
 
 The test command is `make check`. It rebuilds and compares the generated
-cells, draws the layout, runs the measurement package's tests (`tclsh
+cells, compiles the model, draws the layout, runs the measurement package's tests (`tclsh
 tests/all.tcl`) and then `signoff run signoff/jq_core.toml` and `signoff run
 signoff/jarrah_quad.toml`. `.ci/run` installs what it needs, prints the open
 items and runs `make check`.
@@ -166,6 +177,7 @@ items and runs `make check`.
 | Target | Action |
 |---|---|
 | `make build` | rebuilds the generated cells and compares them with the committed ones |
+| `make model` | compiles the Verilog-A model with OpenVAF |
 | `make layout` | draws jq_core into `build/layout/jq_core.gds` |
 | `make picture` | renders the layout to `doc/jq_core_layout.png` |
 | `make sim` | conversion bench at one corner (`CORNER=tt` by default) |
@@ -174,13 +186,14 @@ items and runs `make check`.
 | `make crossings` | each block's shortest bench at the four crossings, with a summary that fails on a failed run or a missed row (use `-j2` at most) |
 | `make test` | tests of the measurement package |
 | `make check` | all of the above that CI runs, then both sign-off runs |
+| `make plots` | runs the linearity bench at tt, the noise bench at ss_hot and the wakeup bench at tt, and writes the datasheet's plots (installs gnuplot-nox) |
 | `make pending` | prints the open items |
 
 ## Tools
 
-The sign-off and the benches need signoff, ngspice, Magic, Netgen, KLayout,
-tclsh 8.6 with tcltest, GNU make, patch and cmp, and the SKY130 PDK under
+The sign-off and the benches need signoff, ngspice, OpenVAF, Magic, Netgen,
+KLayout, tclsh 8.6 with tcltest, GNU make, patch and cmp, and the SKY130 PDK under
 `$PDK_ROOT`. `.ci/run` installs make, patch, Tcl and diffutils from the
 distribution where they are missing and stops if another tool is missing.
-`make picture` needs KLayout's Python module (`$PYTHON_EXE`). OpenVAF will be
-needed for the model, which is not built yet.
+`make picture` needs KLayout's Python module (`$PYTHON_EXE`), and `make plots`
+needs gnuplot, which it installs from Debian's gnuplot-nox.

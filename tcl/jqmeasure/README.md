@@ -1,6 +1,6 @@
 # jqmeasure
 
-jqmeasure is the Tcl package (`package require jqmeasure 1.0`, namespace `::jqmeasure`) that turns ngspice output into the jarrah-quad figures that a SPICE measure cannot give: the DSB noise-figure estimate, the switching-pair figures V_x and kappa, the LO slope at the quad gates, IF tone amplitudes, the wake-up time and the wiring capacitance of an extracted netlist. Add the `tcl` folder of the project to `auto_path` to load it. Every procedure raises a Tcl error on a missing, garbled or incomplete input and never returns a placeholder value in place of a figure. The tests are run by `tclsh tests/all.tcl`.
+jqmeasure is the Tcl package (`package require jqmeasure 1.0`, namespace `::jqmeasure`) that turns ngspice output into the jarrah-quad figures that a SPICE measure cannot give: the DSB noise-figure estimate, the switching-pair figures V_x and kappa, the LO slope at the quad gates, IF tone amplitudes, the wake-up time, the wiring capacitance of an extracted netlist and the parameters of the mixer model. Add the `tcl` folder of the project to `auto_path` to load it. Every procedure raises a Tcl error on a missing, garbled or incomplete input and never returns a placeholder value in place of a figure. The tests are run by `tclsh tests/all.tcl`.
 
 ## Reading ngspice output
 
@@ -84,3 +84,27 @@ The default rules put `r*src*` in the source group, `*.xgm.*` and `*.xbias.*` in
 | `wire_capacitance file cell nets` | dict from each named net to the total of the C elements of subcircuit `cell` that touch it, in farads, whatever the other terminal |
 
 The noise bench uses it to carry the drawn core's wiring onto the schematic that it simulates. Values must be plain numbers in farads, as Magic writes them. A missing file, a cell that is absent or defined twice, a value with a unit suffix and a named net without capacitance (which is what a schematic subcircuit gives) all fail.
+
+## Model fits
+
+| Procedure | Returns |
+|---|---|
+| `odd_fit xs ys degree` | least-squares coefficients of x, x^3, ... x^degree |
+| `pair_cubic voltages currents center span` | `a1`, `a3`, `a5`, `ratio` (a3/a1), `points` and `rms` of i(v) = I(center + v/2) - I(center - v/2) for 0 < v <= span, fitted in odd powers to the fifth |
+| `unclipped_span voltages currents center share` | widest v for which I(center - v/2) and I(center + v/2) both keep `share` of the centre current |
+| `intercept input_dbm tone_low tone_high product_low product_high` | `iip3_dbm`, `im3_dbc` and `side` of the worse product, each product taken against its neighbouring tone |
+| `port_admittance v_port emf source_resistance` | admittance `{g b}` of a port driven through a source resistance |
+| `model_parameters -v_rf ... -v_out_source ...` | the mixer model's small-signal parameters (`rin`, `cin`, `kg`, `a1`, `a1_effective`, `share`, `gsw`, `go`, `co`, `rl`, `cl`) from three .ac runs at one LO state |
+| `percentile values fraction` | the sample below which that fraction lies |
+| `period_samples times values stop period count` | the last whole period before `stop`, as `count` evenly spaced `{time value}` pairs from zero, closed on the first value |
+
+`pair_cubic` takes I at the mirrored voltages from a cubic through the four
+nearest sweep points, so the sweep need not be centred on the operating point.
+`model_parameters` takes each complex value as a `{re im}` pair. The rf run
+drives 1 V of differential EMF through 200 ohm (`-emf`, `-source_resistance`)
+and gives the pin, gate and load voltages. The load run and the source-node run
+each drive 1 A into one node of the pair and out of the other. The share of a
+source-node current that reaches the loads splits the node's admittance into
+the switch input `gsw` and the remainder `go` and `co`, and `a1` is the
+delivered current per gate volt divided by that share. A conductance or
+capacitance that comes out negative fails.
