@@ -36,7 +36,11 @@ set times [dict get $lo scale]
 set gp [dict get $lo vectors gp]
 set gn [dict get $lo vectors gn]
 set levels [gate_levels $times $gp $gn]
-set parameters [fit_model $levels]
+
+# the transconductor is fitted over the peak gate swing of the two tones in
+# phase, and the buffer at first over 0.2 V until the model's own two-tone
+# run gives the swing at the load nodes
+set parameters [fit_model $levels [expr {2 * [tone_emf $tone_dbm]}] 0.2]
 
 # a repeating lo source for each gate, from the last period of the run
 foreach name {gp gn} {
@@ -102,6 +106,8 @@ proc two_tone {name dbm} {
     return $result
 }
 
+set provisional [two_tone twotone_swing $tone_dbm]
+set parameters [fit_buffer $parameters [expr {2 * [dict get $provisional load tone]}]]
 set main [two_tone twotone $tone_dbm]
 
 # two-tone record against input power, for the datasheet

@@ -41,7 +41,7 @@ set transistors [table transistors]
 set transistor_gain [load_gain $transistors]
 set times [dict get $transistors scale]
 set levels [gate_levels $times [dict get $transistors vectors gp] [dict get $transistors vectors gn]]
-set parameters [fit_model $levels]
+set parameters [fit_model $levels $emf [expr {$emf * $transistor_gain}]]
 
 # the same gate waveform, point for point, as sources for the model's gates
 set channel [open [file join $folder gates.spice] w]

@@ -19,39 +19,13 @@ proc fail {text} {
 # one deck in the run folder with the corner's models and the run's cells
 proc simulate {name body {cells 1}} {
     global folder header netlist root
-    set deck [file join $folder $name.sp]
-    set channel [open $deck w]
-    puts $channel "jarrah_quad model parameters, $name"
-    puts $channel ".include \"$header\""
+    set includes [list $header]
     if {$cells} {
-        puts $channel ".include \"$netlist\""
-        puts $channel ".include \"[file join $root cells jarrah_quad.spice]\""
+        lappend includes $netlist [file join $root cells jarrah_quad.spice]
     }
-    puts $channel ".include \"[file join $root benches fixture.spice]\""
-    puts $channel [string map [list "\n.control\n" "\n.control\nset num_threads=1\n"] $body]
-    puts $channel ".end"
-    close $channel
-
-    # stdout and stderr apart, because ngspice's notes on stderr can land
-    # inside a buffered line of printed values
-    set log [file join $folder $name.log]
-    set errors [file join $folder $name.err]
-    if {[catch {exec ngspice -b $deck > $log 2> $errors} message]} {
-        fail "ngspice failed on $name.sp: $message"
-    }
-    set text {}
-    foreach file [list $log $errors] {
-        set channel [open $file]
-        set content [read $channel]
-        close $channel
-        foreach line [split $content \n] {
-            if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|singular matrix} $line]} {
-                fail "[file tail $file]: [string trim $line]"
-            }
-        }
-        if {$file eq $log} {
-            set text $content
-        }
+    lappend includes [file join $root benches fixture.spice]
+    if {[catch {jqmeasure::simulate [file join $folder $name.sp] "jarrah_quad model parameters, $name" $includes $body} text]} {
+        fail $text
     }
     return $text
 }
@@ -136,9 +110,12 @@ proc gate_levels {times positive negative} {
     return [dict create high $high low $low crossing [expr {[tcl::mathop::+ {*}$levels] / [llength $levels]}]]
 }
 
-# every parameter of the model at this corner, with the quad gates at the given levels
-proc fit_model {levels} {
-    global folder rf_frequency
+# every parameter of the model at this corner, with the quad gates at the
+# given levels; the transconductor's odd terms are fitted over the peak gate
+# swing that a signal of the given peak emf makes, and the buffer's over the
+# given peak swing at the load nodes
+proc fit_model {levels emf load_swing} {
+    global folder rf_frequency buffer_sweep
     set high [dict get $levels high]
     set low [dict get $levels low]
     set crossing [dict get $levels crossing]
@@ -207,6 +184,9 @@ print vsource vout
     }
     set rl [dict get $parameters rl]
 
+    set gate_swing [expr {$emf * [jqmeasure::cabs $v_gate]}]
+    dict set parameters gate_swing $gate_swing
+
     # transconductor: vgm swept with vbleed held, one side's current from its load
     set span 0.3
     set step 0.001
@@ -226,16 +206,23 @@ set wr_singlescale
 set wr_vecnames
 wrdata [file join $folder sweep.txt] side
 .endc"
-    # the fit stays where both sides keep half their rest current, because
-    # beyond it the bleed takes all of one side's current and the switches clip
+    # the model's transconductor is a cubic, fitted as a cubic over the
+    # signal's gate swing. The fit stays where both sides keep a tenth of
+    # their rest current, because near zero the bleed takes all of one side's
+    # current and the switches clip, which the model holds apart
     set sweep [table sweep]
     set voltages [dict get $sweep scale]
     set currents [dict get $sweep vectors side]
-    if {[catch {jqmeasure::unclipped_span $voltages $currents $point(vgm) 0.5} fit_span]
-            || [catch {jqmeasure::pair_cubic $voltages $currents $point(vgm) [expr {min(0.4, $fit_span)}]} pair]} {
-        fail "transconductor sweep: [expr {[info exists pair] ? $pair : $fit_span}]"
+    if {[catch {jqmeasure::unclipped_span $voltages $currents $point(vgm) 0.1} unclipped]} {
+        fail "transconductor sweep: $unclipped"
     }
-    dict set parameters fit_span [expr {min(0.4, $fit_span)}]
+    # twenty sweep steps at least, so that a small signal still has a fit
+    set fit_span [expr {min(0.4, $unclipped, max($gate_swing, 0.02))}]
+    if {[catch {jqmeasure::pair_cubic $voltages $currents $point(vgm) $fit_span 3} pair]} {
+        fail "transconductor sweep: $pair"
+    }
+    dict set parameters unclipped_span $unclipped
+    dict set parameters fit_span $fit_span
     set ratio [dict get $pair ratio]
     dict set parameters a3 [expr {$ratio * [dict get $parameters a1]}]
     dict set parameters a3_over_a1 $ratio
@@ -289,7 +276,7 @@ xbuf vdd 0 in_p in_n nbias if_p if_n jq_ifbuf
 xload if_p if_n jq_if_load
 .control
 save if_p if_n in_p in_n
-dc vdifferential -0.3 0.3 0.005
+dc vdifferential -0.6 0.6 0.005
 let input = v(in_p) - v(in_n)
 let output = v(if_p) - v(if_n)
 let common = (v(if_p) + v(if_n)) / 2
@@ -297,23 +284,37 @@ set wr_singlescale
 set wr_vecnames
 wrdata [file join $folder buffer.txt] input output common
 .endc"
-    set buffer [table buffer]
+    set buffer_sweep [table buffer]
+    set commons [dict get $buffer_sweep vectors common]
+    dict set parameters vcm_if [lindex $commons [expr {[llength $commons] / 2}]]
+    return [fit_buffer $parameters $load_swing]
+    return $parameters
+}
+
+# the buffer's odd terms over the given peak swing at the load nodes, from
+# the sweep that fit_model made
+proc fit_buffer {parameters swing} {
+    global buffer_sweep
+    if {$swing > 0.6} {
+        fail "buffer sweep: a load swing of $swing V lies outside the sweep"
+    }
+    set span [expr {max($swing, 0.03)}]
     set inputs {}
     set outputs {}
-    foreach x [dict get $buffer vectors input] y [dict get $buffer vectors output] {
-        if {abs($x) <= 0.2 + 1e-9} {
+    foreach x [dict get $buffer_sweep vectors input] y [dict get $buffer_sweep vectors output] {
+        if {abs($x) <= $span + 1e-9} {
             lappend inputs $x
             lappend outputs $y
         }
     }
-    if {[catch {jqmeasure::odd_fit $inputs $outputs 5} coefficients]} {
+    if {[catch {jqmeasure::odd_fit $inputs $outputs 3} coefficients]} {
         fail "buffer sweep: $coefficients"
     }
     lassign $coefficients b1 b3
     dict set parameters b1 $b1
     dict set parameters b3 $b3
-    set commons [dict get $buffer vectors common]
-    dict set parameters vcm_if [lindex $commons [expr {[llength $commons] / 2}]]
+    dict set parameters load_swing $swing
+    dict set parameters buffer_span $span
     return $parameters
 }
 
@@ -329,7 +330,7 @@ proc model_card {parameters} {
 proc print_parameters {parameters} {
     foreach {name scale unit} {
         rin 1 ohm cin 1e15 ff kg 1 {} a1 1e3 ms a3_over_a1 1 per_v2 a1_dc 1e3 ms share 1 {}
-        fit_span 1 v gsw 1e3 ms go 1e3 ms co 1e15 ff i0 1e3 ma vs0 1 v vx 1 v rl 1 ohm cl 1e12 pf b1 1 {} b3 1 per_v2 vcm_if 1 v
+        gate_swing 1 v unclipped_span 1 v fit_span 1 v load_swing 1 v buffer_span 1 v gsw 1e3 ms go 1e3 ms co 1e15 ff i0 1e3 ma vs0 1 v vx 1 v rl 1 ohm cl 1e12 pf b1 1 {} b3 1 per_v2 vcm_if 1 v
     } {
         set label [expr {$unit eq {} ? "model_$name" : "model_${name}_$unit"}]
         puts [format "%s = %.5g" $label [expr {$scale * [dict get $parameters $name]}]]

@@ -60,38 +60,10 @@ set cells [schematic_cells]
 # one deck in the run folder, with the corner's models and the cells
 proc simulate {name body} {
     global folder header cells root
-    set deck [file join $folder $name.sp]
-    set channel [open $deck w]
-    puts $channel "jarrah_quad noise bench, $name"
-    puts $channel ".include \"$header\""
-    puts $channel ".include \"$cells\""
-    puts $channel ".include \"[file join $root benches fixture.spice]\""
-    puts $channel ".include \"[file join $root cells jarrah_quad.spice]\""
-    puts $channel ".options sparse"
-    puts $channel [string map [list "\n.control\n" "\n.control\nset num_threads=1\n"] $body]
-    puts $channel ".end"
-    close $channel
-
-    # stdout and stderr apart, because ngspice's notes on stderr can land
-    # inside a buffered line of printed values
-    set log [file join $folder $name.log]
-    set errors [file join $folder $name.err]
-    if {[catch {exec ngspice -b $deck > $log 2> $errors} message]} {
-        fail "ngspice failed on $name.sp: $message"
-    }
-    set text {}
-    foreach file [list $log $errors] {
-        set channel [open $file]
-        set content [read $channel]
-        close $channel
-        foreach line [split $content \n] {
-            if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector} $line]} {
-                fail "[file tail $file]: [string trim $line]"
-            }
-        }
-        if {$file eq $log} {
-            set text $content
-        }
+    set includes [list $header $cells [file join $root benches fixture.spice] [file join $root cells jarrah_quad.spice]]
+    if {[catch {jqmeasure::simulate [file join $folder $name.sp] "jarrah_quad noise bench, $name" $includes \
+            ".options sparse\n$body"} text]} {
+        fail $text
     }
     return $text
 }
@@ -165,12 +137,82 @@ proc probe {path device quantity} {
     return "@m.$path.[lindex $device 0].msky130_fd_pr__nfet_01v8\[$quantity\]"
 }
 
-# wiring of the drawn core, from its extraction in this run, as lumped
-# capacitance to vss on the schematic nodes that it loads
-set wire [jqmeasure::wire_capacitance $netlist jq_core {d_p d_n out_p out_n}]
+# the nets of one schematic cell, from its subcircuit line and instance lines
+proc cell_nets {cell} {
+    global root
+    set nets {}
+    set channel [open [file join $root cells $cell.spice]]
+    foreach line [split [read $channel] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cell} {
+            lappend nets {*}[lrange $words 2 end]
+        }
+    }
+    close $channel
+    foreach words [cell_lines $cell] {
+        if {[string match x* [string tolower [lindex $words 0]]]} {
+            foreach word [lrange $words 1 end] {
+                if {[string first = $word] >= 0} {
+                    break
+                }
+                lappend nets $word
+            }
+        }
+    }
+    return [lsort -unique $nets]
+}
+
+# wiring of the drawn core from its extraction in this run, every coupling
+# kept, on the schematic's nodes. Magic's metal3 to metal4 overlap above the
+# MIMs is taken off (84.03 aF/um2, its default extraction style for sky130A),
+# because the MIM devices already hold it. Nets that the extraction leaves
+# unnamed (unit source and resistor middle nodes) have no schematic node.
+set ports {vdd vdd vss 0 rf_p rf_p rf_n rf_n vgm xdut.vgm vbleed xdut.vbleed
+    lo_gp xdut.lo_gp lo_gn xdut.lo_gn out_p xdut.out_p out_n xdut.out_n}
+set core_nets [cell_nets jq_core]
+proc schematic_node {net} {
+    global ports core_nets
+    if {[dict exists $ports $net]} {
+        return [dict get $ports $net]
+    }
+    if {[regexp {^(xgm|xquad|xload)_(.+)$} $net -> instance inner]} {
+        set cell [dict get {xgm jq_gm xquad jq_quad xload jq_load} $instance]
+        if {$inner ni [cell_nets $cell]} {
+            fail "extracted net $net has no node in $cell"
+        }
+        return xdut.xcore.$instance.$inner
+    }
+    if {[string match net_* $net]} {
+        return {}
+    }
+    if {$net ni $core_nets} {
+        fail "extracted net $net has no node in jq_core"
+    }
+    return xdut.xcore.$net
+}
+if {[catch {jqmeasure::wiring_capacitors $netlist jq_core 84.03e-18} pairs]} {
+    fail $pairs
+}
 set wire_loads {}
-foreach {net node} {d_p xdut.xcore.d_p d_n xdut.xcore.d_n out_p xdut.out_p out_n xdut.out_n} {
-    lappend wire_loads [format "cwire_%s %s 0 %.4g" $net $node [dict get $wire $net]]
+set wire_total 0.0
+set wire_unnamed 0.0
+set wire_on [dict create d_p 0.0 out_p 0.0 xgm_g_p 0.0]
+set index 0
+dict for {pair farads} $pairs {
+    lassign $pair net1 net2
+    foreach net $pair {
+        if {[dict exists $wire_on $net]} {
+            dict set wire_on $net [expr {[dict get $wire_on $net] + $farads}]
+        }
+    }
+    set node1 [schematic_node $net1]
+    set node2 [schematic_node $net2]
+    if {$node1 eq {} || $node2 eq {}} {
+        set wire_unnamed [expr {$wire_unnamed + $farads}]
+        continue
+    }
+    set wire_total [expr {$wire_total + $farads}]
+    lappend wire_loads [format "cwire_%d %s %s %.5g" [incr index] $node1 $node2 $farads]
 }
 set wire_loads [join $wire_loads \n]
 
@@ -369,6 +411,43 @@ foreach {name if_frequency} {nf_dsb_db 4e6 nf_dsb_500k_db 0.5e6} {
         foreach term {rf_term if_steady_term if_mid_term switch_thermal_term switch_flicker_term} {
             puts [format "%s = %.4f" $term [dict get $result $term]]
         }
+
+        # the rf term by device group, which must add up to it
+        set parts {
+            xrf.rsrc_* rf_source_term
+            xdut.xcore.xgm.xm_* rf_gm_term
+            xdut.xcore.xgm.xrd_* rf_degeneration_term
+            xdut.xcore.xgm.xmb_* rf_bleed_term
+            xdut.xcore.xgm.xrb_* rf_bias_term
+            xdut.xbias.* rf_bias_term
+        }
+        set sums [dict create]
+        foreach {pattern part} $parts {
+            dict set sums $part 0.0
+        }
+        dict for {instance group} [dict get $result groups] {
+            if {$group ni {source input}} {
+                continue
+            }
+            set part {}
+            foreach {pattern name} $parts {
+                if {[string match $pattern $instance]} {
+                    set part $name
+                    break
+                }
+            }
+            if {$part eq {}} {
+                fail "rf noise of $instance falls in no device group"
+            }
+            dict set sums $part [expr {[dict get $sums $part] + [dict get $result contributions $instance]}]
+        }
+        set total [tcl::mathop::+ {*}[dict values $sums]]
+        if {abs($total - [dict get $result rf_term]) > 1e-6 * [dict get $result rf_term]} {
+            fail "the rf device groups add up to $total, not to the rf term [dict get $result rf_term]"
+        }
+        dict for {part value} $sums {
+            puts [format "%s = %.4f" $part $value]
+        }
         puts [format "window = %.4f" [dict get $result w]]
     }
 }
@@ -384,6 +463,8 @@ puts [format "switch_current_ma = %.4f" [expr {$switch_current * 1e3}]]
 puts [format "switch_saturation_margin_v = %.4f" $switch_margin]
 puts [format "gm_saturation_margin_v = %.4f" $gm_margin]
 puts [format "load_low_v = %.4f" $load_low]
-foreach net {d_p out_p} {
-    puts [format "wire_%s_ff = %.2f" $net [expr {1e15 * [dict get $wire $net]}]]
+foreach net {d_p out_p xgm_g_p} {
+    puts [format "wire_%s_ff = %.2f" $net [expr {1e15 * [dict get $wire_on $net]}]]
 }
+puts [format "wire_total_ff = %.1f" [expr {1e15 * $wire_total}]]
+puts [format "wire_unnamed_ff = %.1f" [expr {1e15 * $wire_unnamed}]]

@@ -171,7 +171,11 @@ plot \$twotone using 1:2 with linespoints pt 7 linecolor 1 title \"IF tone\", \\
 set file [file join $runs noise-ss_hot spec noise ss_hot command.log]
 set noise_figure [read_figure $file nf_dsb_db]
 set terms {
-    rf_term RF
+    rf_source_term "source"
+    rf_gm_term "Gm devices"
+    rf_degeneration_term "degeneration"
+    rf_bleed_term "bleed"
+    rf_bias_term "bias"
     if_steady_term "IF steady"
     if_mid_term "IF mid"
     switch_thermal_term "switch thermal"
@@ -195,6 +199,7 @@ foreach {name label} $terms {
     lappend rows [list "\"$label\"" [format %.3f [expr {100 * $value($name) / $factor}]]]
 }
 run_gnuplot [file join $output plot_noise.png] "[data_block shares $rows]
+set xtics rotate by -30
 set title \"Noise factor terms, NF [format %.2f $noise_figure] dB (schematic estimate, ss_hot)\"
 set ylabel \"Share of F (%)\"
 set yrange \[0:100\]

@@ -29,14 +29,14 @@ test odd-fail-1 {an even degree is refused} -body {
 
 # one side's current I(V0 + u) = 1 mA + p1 u + p2 u^2 + p3 u^3 gives
 # i(v) = p1 v + p3 v^3 / 4, whatever p2; the centre lies off the 5 mV grid
-proc side_current {p1 p2 p3} {
+proc side_current {p1 p2 p3 {p5 0.0}} {
     set voltages {}
     set currents {}
     for {set k 0} {$k <= 120} {incr k} {
         set voltage [expr {0.5 + 0.005 * $k}]
         set u [expr {$voltage - 0.8013}]
         lappend voltages $voltage
-        lappend currents [expr {1e-3 + $p1 * $u + $p2 * $u ** 2 + $p3 * $u ** 3}]
+        lappend currents [expr {1e-3 + $p1 * $u + $p2 * $u ** 2 + $p3 * $u ** 3 + $p5 * $u ** 5}]
     }
     list $voltages $currents
 }
@@ -54,6 +54,28 @@ test pair-2 {a current that falls with the gate gives both signs swapped} -body 
     list [close_to [dict get $result a1] -0.012 1e-6] [close_to [dict get $result a3] 0.03 1e-4] \
         [close_to [dict get $result ratio] -2.5 1e-4]
 } -result {1 1 1}
+
+test pair-3 {a cubic fit of a cubic pair is exact and has no fifth-order term} -body {
+    lassign [side_current 0.012 0.02 -0.12] voltages currents
+    set result [jqmeasure::pair_cubic $voltages $currents 0.8013 0.4 3]
+    list [close_to [dict get $result a1] 0.012 1e-6] [close_to [dict get $result ratio] -2.5 1e-4] \
+        [dict get $result a5]
+} -result {1 1 0.0}
+
+# with p5 = -2, i(v) gains -v^5/8; the fifth-order fit holds a3/a1 at -2.5,
+# and a cubic fit over 0 to 0.4 V projects v^5 on v and v^3 (as -0.238 L^4 v
+# + 1.111 L^2 v^3 on a continuous span L), a3/a1 near -4.09
+test pair-4 {a cubic fit takes a fifth-order compression into a3} -body {
+    lassign [side_current 0.012 0.02 -0.12 -2.0] voltages currents
+    set fifth [jqmeasure::pair_cubic $voltages $currents 0.8013 0.4 5]
+    set third [jqmeasure::pair_cubic $voltages $currents 0.8013 0.4 3]
+    list [close_to [dict get $fifth ratio] -2.5 1e-3] [close_to [dict get $third ratio] -4.09 0.03]
+} -result {1 1}
+
+test pair-fail-5 {an even degree is refused} -body {
+    lassign [side_current 0.012 0.02 -0.12] voltages currents
+    jqmeasure::pair_cubic $voltages $currents 0.8013 0.4 4
+} -returnCodes error -match glob -result {*degree must be 3 or 5*}
 
 test pair-fail-1 {a span beyond the sweep} -body {
     lassign [side_current 0.012 0.02 -0.12] voltages currents

@@ -57,9 +57,13 @@ proc ::jqmeasure::cubic_at {xs ys x} {
 }
 
 # i(v) = I(center + v/2) - I(center - v/2) of one side's current I against its
-# gate voltage, fitted in odd powers of v up to the fifth over 0 < v <= span
-proc ::jqmeasure::pair_cubic {voltages currents center span} {
+# gate voltage, fitted in odd powers of v up to the given degree (3 or 5)
+# over 0 < v <= span
+proc ::jqmeasure::pair_cubic {voltages currents center span {degree 5}} {
     set caller pair_cubic
+    if {$degree ni {3 5}} {
+        return -code error "$caller: the degree must be 3 or 5, got $degree"
+    }
     set center [require_number $caller center $center]
     set span [require_positive $caller span $span]
     if {[llength $voltages] != [llength $currents]} {
@@ -97,7 +101,10 @@ proc ::jqmeasure::pair_cubic {voltages currents center span} {
     if {[llength $differences] < 8} {
         return -code error "$caller: only [llength $differences] points lie in the span"
     }
-    lassign [odd_fit $differences $currents_at 5] a1 a3 a5
+    lassign [odd_fit $differences $currents_at $degree] a1 a3 a5
+    if {$a5 eq {}} {
+        set a5 0.0
+    }
     if {$a1 == 0.0} {
         return -code error "$caller: the linear term is zero"
     }
