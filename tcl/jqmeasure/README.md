@@ -82,15 +82,24 @@ The default rules put `r*src*` in the source group, `*.xgm.*` and `*.xbias.*` in
 | Procedure | Returns |
 |---|---|
 | `wire_capacitance file cell nets` | dict from each named net to the total of the C elements of subcircuit `cell` that touch it, in farads, whatever the other terminal |
+| `wiring_capacitors file cell overlap_per_um2` | dict from each pair of nets (sorted) to the total of the C elements of subcircuit `cell` between them, in farads, with the plate overlap of each MIM capacitor taken off the pair of its plates |
 
-The noise bench uses it to carry the drawn core's wiring onto the schematic that it simulates. Values must be plain numbers in farads, as Magic writes them. A missing file, a cell that is absent or defined twice, a value with a unit suffix and a named net without capacitance (which is what a schematic subcircuit gives) all fail.
+The noise bench uses `wiring_capacitors` to carry every coupling of the drawn core onto the schematic that it simulates. Magic adds the metal3 to metal4 overlap above each MIM as wiring between the plates, although the MIM device already holds it, so the plate area times the given overlap capacitance per square micron is taken off that pair. Values must be plain numbers in farads, as Magic writes them. A missing file, a cell that is absent or defined twice, a value with a unit suffix, a MIM without plain l and w, less wiring between two plates than their overlap, and a cell without capacitance (which is what a schematic subcircuit gives) all fail.
+
+## Running ngspice
+
+| Procedure | Returns |
+|---|---|
+| `simulate deck title includes body` | what ngspice printed on stdout |
+
+`simulate` writes the deck with its title line, one `.include` for each file in order and the body, with `set num_threads=1` added at the start of every `.control` block, and runs `ngspice -b` on it. Standard output and standard error go to files beside the deck (`.log` and `.err`), because ngspice's notes on stderr can land inside a buffered line of printed values. A file that cannot be written or included, a failed run, and any error, fatal message, aborted simulation, too small a time step, singular matrix or missing vector in either file fail.
 
 ## Model fits
 
 | Procedure | Returns |
 |---|---|
 | `odd_fit xs ys degree` | least-squares coefficients of x, x^3, ... x^degree |
-| `pair_cubic voltages currents center span` | `a1`, `a3`, `a5`, `ratio` (a3/a1), `points` and `rms` of i(v) = I(center + v/2) - I(center - v/2) for 0 < v <= span, fitted in odd powers to the fifth |
+| `pair_cubic voltages currents center span ?degree?` | `a1`, `a3`, `a5`, `ratio` (a3/a1), `points` and `rms` of i(v) = I(center + v/2) - I(center - v/2) for 0 < v <= span, fitted in odd powers to the fifth, or to the third with `a5` zero |
 | `unclipped_span voltages currents center share` | widest v for which I(center - v/2) and I(center + v/2) both keep `share` of the centre current |
 | `intercept input_dbm tone_low tone_high product_low product_high` | `iip3_dbm`, `im3_dbc` and `side` of the worse product, each product taken against its neighbouring tone |
 | `port_admittance v_port emf source_resistance` | admittance `{g b}` of a port driven through a source resistance |
