@@ -3,8 +3,9 @@ jarrah_quad conversion gain, rf at -40 dBm available
 
 * the blocks around jq_core, for the drawn core's own run; the whole-macro
 * run supplies its listed cells itself, and ngspice then ignores the second,
-* identical copies of jq_limiter's inner chain and keeper with a warning
-.include ../cells/jq_limiter.spice
+* identical copies of jq_lo_driver's inner chain and keeper with a warning
+.include ../cells/jq_lo_input.spice
+.include ../cells/jq_lo_driver.spice
 .include ../cells/jq_bias.spice
 .include ../cells/jq_ifbuf.spice
 .include ../cells/jarrah_quad.spice

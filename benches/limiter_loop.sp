@@ -7,8 +7,8 @@ vpdb pdb 0 {vdd}
 * lo source impedance
 rlo lo 0 50
 
-xstage1 vdd 0 pd pdb lo out fb jq_limiter_stage1
-xstage2 vdd 0 out next jq_limiter_stage2
+xstage1 vdd 0 pd pdb lo out fb jq_lo_input_stage1
+xstage2 vdd 0 out next jq_lo_input_stage2
 
 * series voltage and shunt current injection at the resistor
 vinj fb out dc 0 ac 1

@@ -1,7 +1,8 @@
 .subckt jarrah_quad vdd vss pd rf_p rf_n lo_p lo_n if_p if_n
 
 * lo path
-xlim vdd vss pd lo_p lo_n vlo_dc lo_gp lo_gn jq_limiter
+xlo_input vdd vss pd lo_p lo_n pdb ck_p ck_n jq_lo_input
+xlo_driver vdd vss pd pdb ck_p ck_n vlo_dc lo_gp lo_gn jq_lo_driver
 
 * mixer core
 xcore vdd vss rf_p rf_n vgm vbleed lo_gp lo_gn out_p out_n jq_core

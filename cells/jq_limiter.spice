@@ -1,83 +1,0 @@
-* every pfet here is drawn at l=0.18, because at ff and 125 C an off pfet_01v8
-* leaks about 200 nA/um at l=0.15 and 12 nA/um at l=0.18
-
-.subckt jq_limiter_stage1 vdd vss pd pdb lo out fb
-* 0.49 pF, twenty times the stage input with its miller part
-xcin lo in sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-* holds the input at vss under pd, lo residue below 70 mV
-xclamp in pd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* self-biased inverter, lvt so that the trip point keeps overdrive at ss and -40 C
-xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* feedback resistor, 38 kohm at tt, 19 ns with xcin
-xr1 fb r1 vss sky130_fd_pr__res_high_po w=1.41 l=40
-xr2 r1 r2 vss sky130_fd_pr__res_high_po w=1.41 l=40
-xr3 r2 r3 vss sky130_fd_pr__res_high_po w=1.41 l=40
-xr4 r3 gate vss sky130_fd_pr__res_high_po w=1.41 l=40
-
-* opens the feedback under pd; the lvt half conducts near 0.65 V at ss and -40 C
-xgaten gate pdb in vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgatep gate pd in vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends
-
-* same devices as the first inverter, so both share one trip point
-.subckt jq_limiter_stage2 vdd vss in out
-xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends
-
-.subckt jq_limiter_chain vdd vss pd pdb lo vlo_dc gate stage3
-x1 vdd vss pd pdb lo stage1 stage1 jq_limiter_stage1
-x2 vdd vss stage1 stage2 jq_limiter_stage2
-
-* fan-out of about 3 into the output stage, pfet wide for equal edges at ss
-xn3 stage3 stage2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp3 stage3 stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.18 ad=2.61 as=2.61 pd=18.58 ps=18.58
-
-* output stage, edges under 100 ps into about 75 fF at ss and 1.62 V
-xn4 stage4 stage3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xp4 stage4 stage3 vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.18 ad=8.12 as=8.12 pd=56.58 ps=56.58
-
-* coupling 150 fF against 110 fF shunt and the switch gates, about half the swing
-xcc stage4 gate sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xcsh gate vss sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25
-
-* gate bias from vlo_dc, 48 kohm at tt, 14 ns at the gate node
-xrb1 vlo_dc b1 vss sky130_fd_pr__res_high_po w=1.41 l=40
-xrb2 b1 b2 vss sky130_fd_pr__res_high_po w=1.41 l=40
-xrb3 b2 b3 vss sky130_fd_pr__res_high_po w=1.41 l=40
-xrb4 b3 b4 vss sky130_fd_pr__res_high_po w=1.41 l=40
-xrb5 b4 gate vss sky130_fd_pr__res_high_po w=1.41 l=40
-
-* holds the quad gate at vss under pd, so that it cannot be pulled below vss
-* when vlo_dc falls faster than the gate node settles
-xgclamp gate pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire estimate, route to the quad gates
-cwire gate vss 10f
-.ends
-
-* tri-state inverter, half the strength of the third stage
-.subckt jq_limiter_keeper vdd vss pd pdb in out
-xpe enable_p pd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xp out in enable_p vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xn out in enable_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xne enable_n pdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends
-
-.subckt jq_limiter vdd vss pd lo_p lo_n vlo_dc lo_gp lo_gn
-* pd complement, minimum size
-xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-xp vdd vss pd pdb lo_p vlo_dc lo_gp stage3_p jq_limiter_chain
-xn vdd vss pd pdb lo_n vlo_dc lo_gn stage3_n jq_limiter_chain
-
-* cross-coupled keepers make the two chains switch together, which takes the
-* duty error of the self-biased stage (3% at tt) down to about 1%;
-* they are disabled under pd, where both chains rest at the same level
-xkeep_p vdd vss pd pdb stage3_p stage3_n jq_limiter_keeper
-xkeep_n vdd vss pd pdb stage3_n stage3_p jq_limiter_keeper
-.ends
