@@ -343,9 +343,12 @@ set lo_gn_y [expr {$y_q2 + $sw_w / 2 + 0.94}]
 set lo_gp_y [expr {$lo_gn_y + 0.7}]
 set outer [expr {$sw_w / 2 - 0.55}]
 set inner [expr {$outer / 3}]
+# drains outside and outputs inside, with the outputs swapped between the
+# rows. Each drain then lies beside each output once, and both outputs are
+# equally far from the lo lines.
 set q_lines [list \
-    [dict create d_n [expr {$y_q1 + $outer}] d_p [expr {$y_q1 + $inner}] out_n [expr {$y_q1 - $inner}] out_p [expr {$y_q1 - $outer}]] \
-    [dict create out_p [expr {$y_q2 + $outer}] out_n [expr {$y_q2 + $inner}] d_p [expr {$y_q2 - $inner}] d_n [expr {$y_q2 - $outer}]]]
+    [dict create d_p [expr {$y_q1 + $outer}] out_p [expr {$y_q1 + $inner}] out_n [expr {$y_q1 - $inner}] d_n [expr {$y_q1 - $outer}]] \
+    [dict create d_n [expr {$y_q2 + $outer}] out_p [expr {$y_q2 + $inner}] out_n [expr {$y_q2 - $inner}] d_p [expr {$y_q2 - $outer}]]]
 set lo_y [dict create lo_gp $lo_gp_y lo_gn $lo_gn_y]
 set sw_left [expr {[lindex $sw_xs 0] - 0.5}]
 set sw_right [expr {[lindex $sw_xs end] + 0.5}]
@@ -379,11 +382,24 @@ dict for {net level} $lo_y {
     hline m2 [expr {-$lo_x - 0.3}] [expr {$lo_x + 0.3}] $level 0.4
 }
 
+# vss tracks on both sides of each row, tied to the substrate columns. They
+# give both drains the same neighbours and keep the lo lines off the drains.
+set shield_offset [expr {($outer + $lo_gn_y - $y_q2) / 2}]
+set shields {}
+foreach y [list $y_q1 $y_q2] {
+    lappend shields [expr {$y - $shield_offset}] [expr {$y + $shield_offset}]
+}
+foreach level $shields {
+    hline m2 [expr {-$qtap_x}] $qtap_x $level 0.3
+    cut 1 [expr {-$qtap_x}] $level
+    cut 1 $qtap_x $level
+}
+
 # substrate columns at both ends of the quad
 foreach sign {-1 1} {
     set x [expr {$sign * $qtap_x}]
     ptap [expr {$x - 0.085}] [expr {$y_q2 - $sw_w / 2}] [expr {$x + 0.085}] [expr {$y_q1 + $sw_w / 2}]
-    area m1 [expr {$x - 0.2}] [expr {$y_q2 - $sw_w / 2}] [expr {$x + 0.2}] [expr {$y_q1 + $sw_w / 2}]
+    area m1 [expr {$x - 0.2}] [expr {$y_q2 - $shield_offset - 0.2}] [expr {$x + 0.2}] [expr {$y_q1 + $shield_offset + 0.2}]
     stack $x $y_q1 1 3
     stack $x $y_q2 1 3
 }
@@ -462,7 +478,9 @@ foreach sign {-1 1} top_feed [list $feed_p $feed_n] bottom_feed [list $feed_n $f
     cut 2 $x_bottom $bottom_feed
 }
 
-# vertical straps
+# vertical straps, each pair over the same quad tracks
+set d_strap_top [expr {[tcl::mathfunc::max {*}[dict values [lindex $q_lines 0]]] + 0.3}]
+set out_strap_bottom [expr {min([dict get [lindex $q_lines 1] out_p], [dict get [lindex $q_lines 1] out_n]) - 0.3}]
 foreach sign {-1 1} side {p n} {
     # drains: gm rows up to the upper quad row
     set x [expr {$sign * $d_x}]
@@ -470,7 +488,7 @@ foreach sign {-1 1} side {p n} {
     foreach line [concat $gm_lines $bleed_lines $q_lines] {
         lappend levels [dict get $line d_$side]
     }
-    vline m3 $x [expr {[tcl::mathfunc::min {*}$levels] - 0.3}] [expr {[tcl::mathfunc::max {*}$levels] + 0.3}] 0.4
+    vline m3 $x [expr {[tcl::mathfunc::min {*}$levels] - 0.3}] $d_strap_top 0.4
     foreach level $levels {
         cut 2 $x $level
     }
@@ -491,7 +509,7 @@ foreach sign {-1 1} side {p n} {
 
     # outputs: lower quad row up to the top edge
     set x [expr {$sign * $out_x}]
-    vline m3 $x [expr {[dict get [lindex $q_lines 1] out_$side] - 0.3}] $top 0.4
+    vline m3 $x $out_strap_bottom $top 0.4
     foreach line $q_lines {
         cut 2 $x [dict get $line out_$side]
     }
