@@ -41,4 +41,72 @@ test wire-fail-5 {a missing cell} -body {
     jqmeasure::wire_capacitance [file join $cases extracted_core.spice] jq_nothing {d_p}
 } -returnCodes error -match glob -result {*holds 0 subcircuits named jq_nothing*}
 
+# d_p-out_p 9, d_p-out_n 12.5, d_n-out_p 9.5, d_n-out_n 4 + 5.25 fF;
+# out_p to the lo lines 1.5 + 2, out_n 1 + 0.75 fF
+set quad [file join $cases coupling_core.spice]
+set drains_outputs {{d_p out_p} {d_p out_n} {d_n out_p} {d_n out_n}}
+set outputs_lo {{out_p {lo_gp lo_gn}} {out_n {lo_gp lo_gn}}}
+
+proc femtos {values} {
+    lmap value $values {format %.3f [expr {1e15 * $value}]}
+}
+
+test coupling-1 {one element between two nets, in its own cell only} -body {
+    femtos [jqmeasure::net_coupling $quad jq_core d_p out_n]
+} -result {12.500}
+
+test coupling-2 {both orders of the nets give the same total} -body {
+    femtos [list \
+        [jqmeasure::net_coupling $quad jq_core out_n d_p] \
+        [jqmeasure::net_coupling $quad jq_core d_n out_n] \
+        [jqmeasure::net_coupling $quad jq_core out_n d_n]]
+} -result {12.500 9.250 9.250}
+
+test coupling-3 {one net to a set of nets, in both orders} -body {
+    femtos [list \
+        [jqmeasure::net_coupling $quad jq_core out_p {lo_gp lo_gn}] \
+        [jqmeasure::net_coupling $quad jq_core {lo_gn lo_gp} out_p] \
+        [jqmeasure::net_coupling $quad jq_core out_n {lo_gp lo_gn}]]
+} -result {3.500 3.500 1.750}
+
+test spread-1 {highest and lowest of four couplings} -body {
+    set spread [jqmeasure::coupling_spread $quad jq_core $drains_outputs]
+    list [femtos [dict get $spread couplings]] [dict get $spread highest] [dict get $spread lowest] [femtos [dict get $spread spread]]
+} -result {{9.000 12.500 9.500 9.250} 1 0 3.500}
+
+test spread-2 {the same couplings in the other order} -body {
+    set spread [jqmeasure::coupling_spread $quad jq_core [lreverse $drains_outputs]]
+    list [dict get $spread highest] [dict get $spread lowest] [femtos [dict get $spread spread]]
+} -result {2 3 3.500}
+
+test spread-3 {two couplings to the lo lines, in both orders} -body {
+    set forward [jqmeasure::coupling_spread $quad jq_core $outputs_lo]
+    set backward [jqmeasure::coupling_spread $quad jq_core [lreverse $outputs_lo]]
+    list [dict get $forward highest] [dict get $forward lowest] [dict get $backward highest] [dict get $backward lowest] [femtos [dict get $backward spread]]
+} -result {0 1 1 0 1.750}
+
+test coupling-fail-1 {a missing file} -body {
+    jqmeasure::net_coupling [file join $cases no_such_file.spice] jq_core d_p out_n
+} -returnCodes error -match glob -result {*cannot read*}
+
+test coupling-fail-2 {a value with a unit suffix is refused} -body {
+    jqmeasure::coupling_spread [file join $cases extracted_garbled.spice] jq_core {{d_p d_n} {d_n vss}}
+} -returnCodes error -match glob -result {*line 3 has no plain capacitance*}
+
+test coupling-fail-3 {a net that the extraction does not hold} -body {
+    jqmeasure::coupling_spread $quad jq_core {{out_p {lo_gp lo_gn}} {out_n {lo_gp lo_ip}}}
+} -returnCodes error -match glob -result {*no capacitance on lo_ip in jq_core*}
+
+test coupling-fail-4 {a net on both sides} -body {
+    jqmeasure::net_coupling $quad jq_core {out_p lo_gp} {lo_gp lo_gn}
+} -returnCodes error -match glob -result {*lo_gp is on both sides*}
+
+test coupling-fail-5 {a missing cell} -body {
+    jqmeasure::net_coupling $quad jq_nothing d_p out_n
+} -returnCodes error -match glob -result {*holds 0 subcircuits named jq_nothing*}
+
+test coupling-fail-6 {one coupling has nothing to compare with} -body {
+    jqmeasure::coupling_spread $quad jq_core {{d_p out_p}}
+} -returnCodes error -match glob -result {*at least two couplings*}
+
 cleanupTests

@@ -2,7 +2,7 @@ namespace eval ::jqmeasure {
     namespace export read_raw write_raw read_table plot_vector \
         device_densities classify check_resistors check_calibration \
         noise_factor noise_figure switch_pair crossing_slope tone wake_time \
-        wire_capacitance odd_fit pair_cubic unclipped_span intercept port_admittance model_parameters percentile period_samples
+        wire_capacitance net_coupling coupling_spread odd_fit pair_cubic unclipped_span intercept port_admittance model_parameters percentile period_samples
 
     variable boltzmann 1.380649e-23
     variable reference_kelvin 290.0

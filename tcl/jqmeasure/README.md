@@ -82,8 +82,10 @@ The default rules put `r*src*` in the source group, `*.xgm.*` and `*.xbias.*` in
 | Procedure | Returns |
 |---|---|
 | `wire_capacitance file cell nets` | dict from each named net to the total of the C elements of subcircuit `cell` that touch it, in farads, whatever the other terminal |
+| `net_coupling file cell nets others` | total of the C elements of `cell` with one terminal in `nets` and the other in `others`, in farads |
+| `coupling_spread file cell pairs` | `couplings` (one `net_coupling` for each `{nets others}` pair, in the order given), `highest` and `lowest` (indices into that list) and `spread` (highest less lowest) |
 
-The noise bench uses it to carry the drawn core's wiring onto the schematic that it simulates. Values must be plain numbers in farads, as Magic writes them. A missing file, a cell that is absent or defined twice, a value with a unit suffix and a named net without capacitance (which is what a schematic subcircuit gives) all fail.
+The noise bench uses `wire_capacitance` to carry the drawn core's wiring onto the schematic that it simulates, and `tests/core_symmetry.test` holds the quad's couplings to their bounds with `coupling_spread`. Values must be plain numbers in farads, as Magic writes them. A missing file, a cell that is absent or defined twice, a value with a unit suffix and a named net without capacitance (which is what a schematic subcircuit gives) all fail, and so do a net named on both sides of a coupling and a spread of fewer than two couplings. Two nets that are both in the cell but share no element couple by zero.
 
 ## Model fits
 
