@@ -11,7 +11,7 @@ CROSSING_CORNERS := ss_hot_high ff_hot_low_vdd ff_cold_high ss_cold_low
 CROSSING_BENCHES := conversion startup limiter_loop sleep wakeup
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),$(corner)/$(bench)))
 
-.PHONY: all build model layout picture sim interferer twotone $(TWOTONE_RUNS) crossings plots test check pending clean FORCE
+.PHONY: all build model layout extract picture sim interferer twotone $(TWOTONE_RUNS) crossings plots test check pending clean FORCE
 
 all: build layout
 
@@ -31,6 +31,11 @@ layout:
 	rm -f build/layout/jq_core.gds
 	$(MAGIC) layout/jq_core.tcl > build/layout/magic.log 2>&1
 	test -s build/layout/jq_core.gds || { tail -20 build/layout/magic.log; exit 1; }
+
+# capacitance-only extraction of the drawn core, read by tests/core_symmetry.test
+extract: layout
+	rm -f build/extracted/jq_core.spice
+	signoff extract $(CORE_CONFIG) jq_core
 
 picture: layout
 	$(PYTHON_EXE) layout/render.py build/layout/jq_core.gds doc/jq_core_layout.png
@@ -89,7 +94,7 @@ build/plots/%: FORCE model layout
 
 FORCE:
 
-test:
+test: extract
 	tclsh tests/all.tcl
 
 check: build model layout test
