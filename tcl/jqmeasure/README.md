@@ -81,10 +81,11 @@ The default rules put `r*src*` in the source group, `*.xgm.*` and `*.xbias.*` in
 
 | Procedure | Returns |
 |---|---|
-| `wire_capacitance file cell nets` | dict from each named net to the total of the C elements of subcircuit `cell` that touch it, in farads, whatever the other terminal |
 | `wiring_capacitors file cell overlap_per_um2` | dict from each pair of nets (sorted) to the total of the C elements of subcircuit `cell` between them, in farads, with the plate overlap of each MIM capacitor taken off the pair of its plates |
+| `net_coupling file cell nets others` | total of the C elements of `cell` with one terminal in `nets` and the other in `others`, in farads |
+| `coupling_spread file cell pairs` | `couplings` (one `net_coupling` for each `{nets others}` pair, in the order given), `highest` and `lowest` (indices into that list) and `spread` (highest less lowest) |
 
-The noise bench uses `wiring_capacitors` to carry every coupling of the drawn core onto the schematic that it simulates. Magic adds the metal3 to metal4 overlap above each MIM as wiring between the plates, although the MIM device already holds it, so the plate area times the given overlap capacitance per square micron is taken off that pair. Values must be plain numbers in farads, as Magic writes them. A missing file, a cell that is absent or defined twice, a value with a unit suffix, a MIM without plain l and w, less wiring between two plates than their overlap, and a cell without capacitance (which is what a schematic subcircuit gives) all fail.
+The noise bench uses `wiring_capacitors` to carry every coupling of the drawn core onto the schematic that it simulates. Magic adds the metal3 to metal4 overlap above each MIM as wiring between the plates, although the MIM device already holds it, so the plate area times the given overlap capacitance per square micron is taken off that pair. `tests/core_symmetry.test` holds the quad's couplings to their bounds with `coupling_spread`. Values must be plain numbers in farads, as Magic writes them. A missing file, a cell that is absent or defined twice, a value with a unit suffix and a MIM without plain l and w all fail. `wiring_capacitors` also fails on a cell without capacitance (which is what a schematic subcircuit gives) and on less wiring between two plates than their overlap. `coupling_spread` fails on a net named on both sides of a coupling and on fewer than two couplings. Two nets that are both in the cell but share no element couple by zero.
 
 ## Running ngspice
 
