@@ -80,7 +80,7 @@ build/crossings/%.log: FORCE layout
 
 # datasheet plots, outside CI. Each run has its own folder, named bench-corner,
 # because signoff sim empties its folder first
-PLOT_RUNS := linearity-tt noise-ss_hot wakeup-tt
+PLOT_RUNS := linearity_records-tt noise-ss_hot wakeup-tt
 
 plots: model layout $(PLOT_RUNS:%=build/plots/%)
 	@command -v gnuplot >/dev/null || { \

@@ -110,35 +110,44 @@ set provisional [two_tone twotone_swing $tone_dbm]
 set parameters [fit_buffer $parameters [expr {2 * [dict get $provisional load tone]}]]
 set main [two_tone twotone $tone_dbm]
 
-# two-tone record against input power, for the datasheet
-set channel [open [file join $folder twotone_sweep.txt] w]
-puts $channel "input_dbm pins_tone_v pins_product_v load_tone_v load_product_v"
-foreach dbm {-40 -35 -30 -25 -20 -15 -10 -5} {
-    set result [two_tone twotone_[string map {- m} $dbm] $dbm]
-    puts $channel [format "%g %.6e %.6e %.6e %.6e" $dbm [dict get $result pins tone] [dict get $result pins product] \
-        [dict get $result load tone] [dict get $result load product]]
-}
-close $channel
+# the datasheet's records, two-tone against input power and gain against if
+# frequency; the records bench asks for them, and the rows need none
+proc write_records {} {
+    global folder lo_frequency
 
-# conversion gain against if frequency, one -40 dBm tone for each if at once
-set emf [tone_emf -40]
-set if_frequencies {1e6 2e6 4e6 8e6 16e6 32e6 64e6}
-set lines {}
-foreach if_frequency $if_frequencies {
-    set index [lsearch $if_frequencies $if_frequency]
-    set frequency [expr {$lo_frequency + $if_frequency}]
-    lappend lines "vtone_p$index src_p[expr {$index + 1}] src_p$index dc 0 sin(0 [expr {$emf / 2}] $frequency)"
-    lappend lines "vtone_n$index src_n[expr {$index + 1}] src_n$index dc 0 sin(0 [expr {-$emf / 2}] $frequency)"
+    # two-tone record against input power, for the datasheet
+    set channel [open [file join $folder twotone_sweep.txt] w]
+    puts $channel "input_dbm pins_tone_v pins_product_v load_tone_v load_product_v"
+    foreach dbm {-40 -35 -30 -25 -20 -15 -10 -5} {
+        set result [two_tone twotone_[string map {- m} $dbm] $dbm]
+        puts $channel [format "%g %.6e %.6e %.6e %.6e" $dbm [dict get $result pins tone] [dict get $result pins product] \
+            [dict get $result load tone] [dict get $result load product]]
+    }
+    close $channel
+
+    # conversion gain against if frequency, one -40 dBm tone for each if at once
+    set emf [tone_emf -40]
+    set if_frequencies {1e6 2e6 4e6 8e6 16e6 32e6 64e6}
+    set lines {}
+    foreach if_frequency $if_frequencies {
+        set index [lsearch $if_frequencies $if_frequency]
+        set frequency [expr {$lo_frequency + $if_frequency}]
+        lappend lines "vtone_p$index src_p[expr {$index + 1}] src_p$index dc 0 sin(0 [expr {$emf / 2}] $frequency)"
+        lappend lines "vtone_n$index src_n[expr {$index + 1}] src_n$index dc 0 sin(0 [expr {-$emf / 2}] $frequency)"
+    }
+    set last [llength $if_frequencies]
+    lappend lines "vground_p src_p0 0 0" "vground_n src_n0 0 0" "rsrc_p src_p$last rf_p 100" "rsrc_n src_n$last rf_n 100"
+    set run [model_run if_sweep [join $lines \n]]
+    set channel [open [file join $folder if_sweep.txt] w]
+    puts $channel "if_hz load_gain_db pins_gain_db"
+    foreach if_frequency $if_frequencies load [amplitudes $run load $if_frequencies] pins [amplitudes $run pins $if_frequencies] {
+        puts $channel [format "%g %.4f %.4f" $if_frequency [expr {20 * log10($load / $emf)}] [expr {20 * log10($pins / $emf)}]]
+    }
+    close $channel
 }
-set last [llength $if_frequencies]
-lappend lines "vground_p src_p0 0 0" "vground_n src_n0 0 0" "rsrc_p src_p$last rf_p 100" "rsrc_n src_n$last rf_n 100"
-set run [model_run if_sweep [join $lines \n]]
-set channel [open [file join $folder if_sweep.txt] w]
-puts $channel "if_hz load_gain_db pins_gain_db"
-foreach if_frequency $if_frequencies load [amplitudes $run load $if_frequencies] pins [amplitudes $run pins $if_frequencies] {
-    puts $channel [format "%g %.4f %.4f" $if_frequency [expr {20 * log10($load / $emf)}] [expr {20 * log10($pins / $emf)}]]
+if {[lindex $argv 0] eq "records"} {
+    write_records
 }
-close $channel
 
 # lo port of the powered macro, small signal about its operating point
 set text [simulate lo_port "vdd vdd 0 {vdd}

@@ -111,7 +111,7 @@ proc data_block {name rows} {
 
 # conversion gain against if frequency
 
-set folder [file join $runs linearity-tt spec linearity tt]
+set folder [file join $runs linearity_records-tt spec linearity_records tt]
 set file [file join $folder if_sweep.txt]
 set rows {}
 foreach row [read_columns $file {if_hz load_gain_db pins_gain_db}] {

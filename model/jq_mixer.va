@@ -39,7 +39,7 @@ module jq_mixer(vdd, vss, rf_p, rf_n, lo_gp, lo_gn, out_p, out_n, if_p, if_n);
     // smoothing of the switch-current clip
     parameter real iclip = 1e-6 from (0:inf);
 
-    real v, i_gm, steer, von, drive_p, drive_n, i_pair_p, i_pair_n, v_load;
+    real v, i_gm, steer, drive_p, drive_n, i_pair_p, i_pair_n, v_load;
 
     analog begin
         // input: rin and cin across the pins, gates at kg times the pin voltage
@@ -55,12 +55,14 @@ module jq_mixer(vdd, vss, rf_p, rf_n, lo_gp, lo_gn, out_p, out_n, if_p, if_n);
         I(s_p, vss) <+ go * (V(s_p, vss) - vs0) + co * ddt(V(s_p, vss));
         I(s_n, vss) <+ go * (V(s_n, vss) - vs0) + co * ddt(V(s_n, vss));
 
-        // each switch pair takes gsw times its source drive and never a negative current
-        von = vs0 + i0 / gsw;
-        drive_p = gsw * (von - V(s_p, vss));
-        drive_n = gsw * (von - V(s_n, vss));
-        i_pair_p = 0.5 * (drive_p + sqrt(drive_p * drive_p + iclip * iclip));
-        i_pair_n = 0.5 * (drive_n + sqrt(drive_n * drive_n + iclip * iclip));
+        // each switch pair follows a square law in its source voltage, with
+        // gsw at the rest current i0, and never a negative current
+        drive_p = 1 + gsw * (vs0 - V(s_p, vss)) / (2 * i0);
+        drive_n = 1 + gsw * (vs0 - V(s_n, vss)) / (2 * i0);
+        drive_p = 0.5 * (drive_p + sqrt(drive_p * drive_p + (iclip / i0) * (iclip / i0)));
+        drive_n = 0.5 * (drive_n + sqrt(drive_n * drive_n + (iclip / i0) * (iclip / i0)));
+        i_pair_p = i0 * drive_p * drive_p;
+        i_pair_n = i0 * drive_n * drive_n;
 
         // tanh commutator, lo_gp steers side p to out_p and side n to out_n
         steer = tanh(V(lo_gp, lo_gn) / vx);
