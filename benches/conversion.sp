@@ -18,10 +18,10 @@ xlo lo_p lo_n 0 jq_lo_source amp=0.2 freq=429.92meg
 xdut vdd 0 pd rf_p rf_n lo_p lo_n if_p if_n jarrah_quad
 xload if_p if_n jq_if_load
 
-.tran 20p 1.5u 0 20p
+.tran 50p 1u 0 50p
 .save v(if_p) v(if_n) v(xdut.out_p) v(xdut.out_n) i(vdd)
 
-* the window holds exactly four if periods, and 1 us of lo is nearly whole too
+* the window holds exactly two if periods, and 0.5 us of lo is nearly whole too
 .control
 set num_threads=1
 run

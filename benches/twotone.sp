@@ -10,6 +10,9 @@ xlo lo_p lo_n 0 jq_lo_source amp=0.2 freq=429.92meg
 xdut vdd 0 pd rf_p rf_n lo_p lo_n if_p if_n jarrah_quad
 xload if_p if_n jq_if_load
 
+* the products lie about 50 dB under the tones, so this record keeps a
+* tighter tolerance than the sign-off's
+.options reltol=1e-4
 .tran 20p 1.5u 0 20p
 .save v(if_p) v(if_n) v(xdut.out_p) v(xdut.out_n)
 

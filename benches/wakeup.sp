@@ -18,7 +18,7 @@ xload if_p if_n jq_if_load
 * the quad-gate extremes come from the wake run, power-down included
 .control
 set num_threads=1
-tran 100p 3u 0 20p
+tran 100p 2.5u 0 50p
 let gate_low = vecmin(v(xdut.lo_gp))
 let gate_low_n = vecmin(v(xdut.lo_gn))
 let gate_high = vecmax(v(xdut.lo_gp))
@@ -37,7 +37,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata wake.txt vif
 alter @vpd[pulse] = [ 0 0 0.2u 1n 1n 10u 20u ]
-tran 100p 1.2u 0 20p
+tran 100p 0.7u 0 50p
 linearize v(if_p) v(if_n)
 let vif = v(if_p) - v(if_n)
 wrdata steady.txt vif
