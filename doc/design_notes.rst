@@ -46,14 +46,14 @@ Limiter
 Off-state pfet leakage
    At ff and 125 C an off pfet_01v8 leaks about 200 nA/um at l=0.15 and
    12 nA/um at l=0.18. With every limiter pfet at l=0.15 the power-down
-   current budget of the limiter was exceeded, so every pfet in jq_limiter is
-   drawn at l=0.18.
+   current budget of the limiter was exceeded, so every pfet of the limiter
+   (now jq_lo_input and jq_lo_driver) is drawn at l=0.18.
 
 Duty-cycle error
    The self-biased first stage trips a little off the centre of the LO sine,
    which left a 3% duty error at tt in each chain. Cross-coupled tri-state
-   keepers between the third stages make the two chains switch together and
-   bring the error to about 1%. They are off under pd.
+   keepers between the third stages (in jq_lo_driver) make the two chains
+   switch together and bring the error to about 1%. They are off under pd.
 
 Negative quad-gate voltage at pd entry
    When pd rose, vlo_dc fell faster than the quad-gate node settled, and the
@@ -302,8 +302,10 @@ Transconductor fit through the clip
    the operating point, where the bleed takes all of the Gm device's
    current, so the odd-power fit was bent by the clip and by triode at the
    top of the sweep. The fit now covers only the span over which both sides
-   keep half their rest current (0.108 V of differential gate voltage at tt,
-   0.052 V at ss_hot), with 1 mV steps. a3/a1 then reads -0.51 per V squared
+   keep half their rest current (0.1085 V of differential gate voltage at
+   tt and 0.159 V at ss_hot in ``signoff sim linearity`` on the release
+   before the review; an earlier version of this note gave 0.052 V at
+   ss_hot in error), with 1 mV steps. a3/a1 then reads -0.51 per V squared
    at tt, and the clip stays in the model as the switch pair's zero-current
    limit.
 
@@ -348,3 +350,104 @@ LO input impedance
    linearity bench therefore prints the LO input impedance as its real and
    imaginary parts. Why the limiter's first stage looks inductive there was
    not studied.
+
+Review of the signed-off release
+--------------------------------
+
+The items below answer the review of the release in which both sign-off runs
+read SIGNOFF PASS. The figures of the design as it now stands come from the
+sign-off runs of this release and are in the README.
+
+Simulator settings and run lengths (R3-2)
+   The earlier sign-off ran every deck with reltol=1e-4 and step ceilings of
+   10 to 50 ps, and took 99 CPU-minutes of CI pinned to two cores. The
+   settings now in use were chosen by running every bench with a row at the
+   four corners twice, once as before and once with the new settings, on the
+   same netlists (the release before the review, commit 66ed198), each run
+   as ``signoff sim signoff/jarrah_quad.toml BENCH --corner C -j 1`` in its
+   own folder and the leakage bench with ``--samples 20``. The chosen
+   settings are reltol=1e-3 for every run, which the configurations set in
+   ``[spice] options``, and these step ceilings and run lengths:
+
+   ============= ================================= =================================
+   Bench         Before                            Now
+   ============= ================================= =================================
+   conversion    20 ps, 1.5 us, window from 0.5 us 50 ps, 1.0 us, window from 0.5 us
+   wakeup        20 ps, 3 us and a 1.2 us steady   50 ps, 2.5 us and a 0.7 us steady
+                 run, reference over 4 IF periods  run, reference over 2 IF periods
+   start-up      50 ps                             100 ps
+   leakage       10 ps                             20 ps
+   noise         10 ps on its 1 us transient       20 ps
+   linearity     10 ps, 0.4 us LO run              20 ps, 0.25 us LO run
+   model         20 ps, 1.5 us, window from 0.5 us 50 ps (transistors) and 20 ps
+                                                   (model), 1.0 us
+   ============= ================================= =================================
+
+   The wake run still reaches 2.3 us past the fall of pd, and the start-up
+   run 1.1 us, so both still judge their limits, and each still prints no
+   figure when it ends unsettled. Each row's figure moved as follows, worst
+   corner of the four:
+
+   ======================== =================== ============ ===========
+   Figure                   Largest change      Corner       Tolerance
+   ======================== =================== ============ ===========
+   gain_db                  -0.006 dB           ss_hot       0.05 dB
+   if_gain_db               -0.004 dB           ss_hot       0.05 dB
+   idd_ma                   +0.17 %             ff_hot       1 %
+   wake_us                  0                   all          0.02 us
+   nf_dsb_db                -0.004 dB           ff_hot       0.1 dB
+   nf_dsb_500k_db           +0.007 dB           ss_hot       0.1 dB
+   iip3_dbm                 -0.031 dB           tt           0.3 dB
+   gain_error_db            -0.002 dB           tt           0.05 dB
+   start_us                 0                   all          0.02 us
+   idd_pd_ua                +0.04 %             ff_hot       1 %
+   phase_margin_deg         0                   all          1 degree
+   ======================== =================== ============ ===========
+
+   One printed figure that is not a row moved further: the noise bench's LO
+   slope at the quad gates reads up to 12% lower with the 20 ps ceiling
+   (23.2 against 26.3 V/ns at ff_hot, 12.8 against 13.4 V/ns at ss_hot),
+   because the edge is resolved more coarsely. A lower slope widens the
+   switching window, so the noise figure errs high, and it moved by less
+   than 0.01 dB. A trial with ceilings of 100 ps on the conversion, model
+   and wake benches and 200 ps on the start-up bench moved the gain by up to
+   0.027 dB and the wake run's highest quad-gate voltage by 48 mV, and the
+   wake run took more CPU time, not less, so it was not taken.
+
+   The datasheet's records of the linearity bench (the two-tone record over
+   input power and the gain against IF frequency) moved to a bench of their
+   own, linearity_records, which ``make plots`` runs, because no row needs
+   them. The twotone bench, which no row uses either, keeps reltol=1e-4 in
+   its own deck, because its products lie about 50 dB under the tones.
+
+Wiring of the core in the noise bench (R3-5)
+   The noise bench simulates jq_core's schematic, because its estimator
+   sorts the noise by the schematic's instance names, and it used to add
+   the extracted wiring of the quad source and load nodes as capacitance to
+   vss. That lumped the 144 fF that Magic counts between out_p and out_n
+   over the filter MIMs with the real load, and left out the Gm gate
+   wiring. The bench now adds every capacitance of the extraction between
+   jq_core's nets as it stands, couplings kept, on the schematic's nodes.
+   Magic adds the metal3 to metal4 overlap above each MIM as wiring between
+   its plates although the MIM device already holds it, so the plate area
+   times 84.03 aF/um2 (the area overlap of Magic's default extraction style
+   for sky130A) is taken off each pair of plate nets. The unit source nodes
+   and resistor middle nodes have no name in the extraction and no node in
+   the schematic, and their 71 fF (at tt) is left out and printed as
+   ``wire_unnamed_ff``. Run at the four corners on the release before the
+   review with the new settings, the noise figure rose by 0.19 to 0.27 dB:
+
+   ========= ============ ============ ======================= ==========
+   Corner    NF before    NF now       bench's gain now (dB)   if_gain_db
+   ========= ============ ============ ======================= ==========
+   tt        8.32         8.54         7.26                    7.27
+   ss_cold   7.49         7.68         7.67                    7.67
+   ss_hot    9.60         9.87         5.38                    5.39
+   ff_hot    9.25         9.51         6.58                    6.59
+   ========= ============ ============ ======================= ==========
+
+   The noise bench's own conversion gain, from its transient on the schematic
+   with the couplings, now lies within 0.01 dB of the conversion bench's
+   if_gain_db on the extracted core, where it read 0.3 dB high before. The
+   runs were ``signoff sim signoff/jarrah_quad.toml noise --corner C`` with
+   and without the change.
