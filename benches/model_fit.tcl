@@ -288,7 +288,6 @@ wrdata [file join $folder buffer.txt] input output common
     set commons [dict get $buffer_sweep vectors common]
     dict set parameters vcm_if [lindex $commons [expr {[llength $commons] / 2}]]
     return [fit_buffer $parameters $load_swing]
-    return $parameters
 }
 
 # the buffer's odd terms over the given peak swing at the load nodes, from

@@ -235,30 +235,32 @@ Two-tone runs on the extracted core
 ``make twotone`` runs two tones of -25 dBm available each, at 433.92 and
 434.92 MHz, on the extracted core at the four corners, and reads the tones
 from a 1 us window that starts at 0.5 us. IIP3 is in dBm of available power
-from the 200 ohm source.
+from the 200 ohm source. The figures are those of the release after the
+repair of the IF buffer's sinks (R3-1 below), from ``signoff sim
+signoff/jarrah_quad.toml twotone --corner C -j 1`` at each corner; the
+release before it is in brackets.
 
 ======== ================ ============== ============== ============
 Corner   IIP3, load nodes IIP3, IF pins  IM3, IF pins   IM2, IF pins
 ======== ================ ============== ============== ============
-tt       2.08             1.62           -53.2 dBc      -90.4 dBc
-ss_cold  -0.42            -1.00          -48.0 dBc      -89.1 dBc
-ss_hot   0.32             -1.55          -46.9 dBc      -100.7 dBc
-ff_hot   3.37             3.03           -56.1 dBc      -92.3 dBc
+tt       2.07 (2.08)      1.78 (1.62)    -53.6 dBc      -100.4 dBc
+ss_cold  -0.38 (-0.42)    -0.79 (-1.00)  -48.4 dBc      -123.1 dBc
+ss_hot   0.35 (0.32)      -0.11 (-1.55)  -49.8 dBc      -102.8 dBc
+ff_hot   3.39 (3.37)      3.17 (3.03)    -56.3 dBc      -100.5 dBc
 ======== ================ ============== ============== ============
 
-Both places are at -3 dBm or better at every corner. The IF pins are within
-0.6 dB of the load nodes at tt, ss_cold and ff_hot, but 1.9 dB below them at
-ss_hot, which misses the aim of 1 dB. Three trials on the schematic at ss_hot
-(``signoff sim signoff/jarrah_quad.toml twotone --corner ss_hot
---schematic``, where the IF pins read -1.76 dBm and the load nodes 0.19 dBm)
-did not find the cause: sinks of twice the width with their bias diode
-(-2.02 dBm), the followers' bodies tied to their sources, a diagnosis only
-because the kit's nfet body is the substrate (-2.02 dBm), and 0.5 pF MIM
-capacitors from each load node to vss against common-mode ripple (-1.80 dBm).
-The sinks' saturation, the followers' body effect and the common-mode ripple
-are therefore not what costs the 1.9 dB. The IM2 figures come from a
-symmetric netlist with no mismatch and are numerical floors, not a
-prediction.
+Both places are at -1 dBm or better at every corner, and the IF pins now lie
+within 0.46 dB of the load nodes at every corner, against 1.9 dB at ss_hot
+before the repair. The IM2 figures come from a symmetric netlist with no
+mismatch and are numerical floors, not a prediction.
+
+The release before the repair recorded here three trials on the schematic at
+ss_hot that did not find the cause of the 1.9 dB (sinks of twice the width
+with their bias diode, -2.02 dBm at the IF pins; the followers' bodies tied
+to their sources, -2.02 dBm; 0.5 pF from each load node to vss, -1.80 dBm),
+and concluded that the sinks' saturation was not the cause. That conclusion
+was wrong: twice the W/L lowers V_DSAT only from 0.394 to 0.289 V, and the
+output still swung down to it. R3-1 below gives the cause and the fix.
 
 Crossings
 ---------
@@ -358,6 +360,57 @@ The items below answer the review of the release in which both sign-off runs
 read SIGNOFF PASS. The figures of the design as it now stands come from the
 sign-off runs of this release and are in the README.
 
+IF buffer sinks in triode (R3-1)
+   The review found each sink unit of jq_ifbuf (ten of w=2 l=1 a side) at
+   V_DS 0.377 V against V_DSAT 0.394 V at ss_hot, where the IF pins sit
+   lowest, so the sinks' current followed the output and made the buffer's
+   cubic term of -0.0706 per V squared. The earlier trial of twice the width
+   lowered V_DSAT only to 0.289 V, which the output still reached, and its
+   conclusion that the sinks were not the cause is withdrawn above. The sinks
+   and the nbias diode of jq_bias are now w=20 l=1, ten times the W/L, at
+   the same current a unit (0.25 mA a side at tt). The conversion bench
+   prints the smaller of the two sides' V_DS - V_DSAT as ``sink_margin_v``.
+   ``signoff sim signoff/jarrah_quad.toml conversion --corner C -j 1`` and
+   the same on ``crossings/jarrah_quad.toml`` gave:
+
+   =============== ============= ========== ============ ========
+   Corner          sink_margin_v if_gain_db gain_db      idd_ma
+   =============== ============= ========== ============ ========
+   tt              0.543         7.279      8.580        3.713
+   ss_cold         0.367         7.691      9.047        2.693
+   ss_hot          0.180         5.743      7.107        4.918
+   ff_hot          0.679         6.608      8.104        5.605
+   ss_hot_high     0.222         7.075      8.476        3.854
+   ff_hot_low_vdd  0.373         6.092      7.689        4.819
+   ff_cold_high    0.844         8.397      9.799        3.182
+   ss_cold_low     0.652         7.288      8.442        3.959
+   =============== ============= ========== ============ ========
+
+   The margin is 0.18 V or more everywhere, against the aim of 0.1 V. The
+   IF-pin gain at ss_hot rose from 5.39 to 5.74 dB (aim: 0.3 dB higher), the
+   supply at tt is 3.71 mA (aim: below 4 mA), and in ``make twotone`` the IF
+   pins lie within 0.46 dB of the load nodes at every corner (aim: 1 dB).
+   The DC sweep of the buffer in the linearity bench now gives a cubic term
+   of -0.0030 per V squared at ss_hot (see the model's records below).
+
+Quad wiring symmetry (R3-3)
+   layout/jq_core.tcl put d_p on the inner track beside out_n in both quad
+   rows and out_p beside both LO lines, so the extraction gave 12.6 fF from
+   d_p to out_n against 9.6 to 9.8 fF for the other drain-output pairs, and
+   3.4 fF from out_p to the LO lines against 1.8 fF from out_n. The tracks
+   now run d_p, out_p, out_n, d_n from the top of the upper row and d_n,
+   out_p, out_n, d_p in the lower row, with the outputs inside and the
+   drains outside, so that each drain lies beside each output once. A vss
+   track on each side of each row, tied to the quad's substrate columns,
+   gives both drains the same neighbours and keeps the LO lines off them.
+   The lower row now reads CDABCDAB BADCBADC. In ``make extract`` the four
+   drain-output couplings read 11.08, 11.17, 11.23 and 11.15 fF (before
+   9.57, 12.60, 9.75 and 9.78 fF) and the outputs' LO couplings 1.763 and
+   1.738 fF (before 3.435 and 1.797 fF). tests/core_symmetry.test reads that
+   extraction and holds the drain-output couplings within 0.5 fF of each
+   other and the LO couplings within 0.3 fF. The core's gain at ss_hot
+   stayed at 7.11 dB and its area at 9625 um2.
+
 Simulator settings and run lengths (R3-2)
    The earlier sign-off ran every deck with reltol=1e-4 and step ceilings of
    10 to 50 ps, and took 99 CPU-minutes of CI pinned to two cores. The
@@ -451,3 +504,31 @@ Wiring of the core in the noise bench (R3-5)
    if_gain_db on the extracted core, where it read 0.3 dB high before. The
    runs were ``signoff sim signoff/jarrah_quad.toml noise --corner C`` with
    and without the change.
+
+Records (R3-6)
+   The noise plot's first bar held the source, the Gm devices, their
+   degeneration, the bleed and the bias resistors together. The noise bench
+   now sums the rf term by device group from the estimator's contributions,
+   stops if an instance falls in no group or the groups do not add up to the
+   rf term, and prints rf_source_term, rf_gm_term, rf_degeneration_term,
+   rf_bleed_term and rf_bias_term, which the plot draws as five bars. The
+   fit span at ss_hot is corrected above (0.159 V, not 0.052 V), and the
+   README's lower quad row now reads as the script draws it. The noise and
+   model benches share one deck runner, ``jqmeasure::simulate`` in
+   tcl/jqmeasure/deck.tcl, which writes the deck with one simulator thread,
+   runs ngspice with stdout and stderr apart and fails on a missing include,
+   a non-zero exit or an error line in either; tests/deck.test runs it on
+   small decks.
+
+Limiter split into jq_lo_input and jq_lo_driver
+   jq_limiter is now two cells, one file each, connected by
+   cells/jarrah_quad.spice through ck_p and ck_n. jq_lo_input holds the
+   AC-coupled self-biased first stages of both phases with their feedback
+   and its pd gating, the second inverters and the pd complement pdb.
+   jq_lo_driver holds the third and output stages, the cross-coupled
+   keepers, the coupling and shunt capacitors, the gate bias to vlo_dc and
+   the clamps. Under pd the first stages' inputs are clamped to vss, so the
+   second inverters rest low and so do the driver's inputs. The devices are
+   those of jq_limiter, and the limiter_loop bench opens the first stage's
+   loop in jq_lo_input_stage1 as before (79.0 deg at tt). The whole-macro
+   configuration lists jq_lo_input, its two stage cells and jq_lo_driver.
