@@ -20,7 +20,7 @@ xrf rf_p rf_n 0 jq_rf_source emf=0
 xlo lo_p lo_n 0 jq_lo_source amp=0.2 freq=429.92meg
 xdut vdd 0 pd rf_p rf_n lo_p lo_n if_p if_n jarrah_quad
 xload if_p if_n jq_if_load
-.tran 10p 0.25u 0 20p
+.tran 20p 0.25u 0 50p
 .save v(xdut.lo_gp) v(xdut.lo_gn)
 .control
 run

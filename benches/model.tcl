@@ -62,7 +62,7 @@ rlo_p lo_src_gp lo_gp 50
 rlo_n lo_src_gn lo_gn 50
 nmix vdd 0 rf_p rf_n lo_gp lo_gn out_p out_n if_p if_n jqm
 xload if_p if_n jq_if_load
-.tran 20p 1u 0 20p
+.tran 20p 1u 0 50p
 .control
 run
 linearize v(out_p) v(out_n)

@@ -227,7 +227,7 @@ $wire_loads"
 # lo slope, levels and conversion gain from a transient
 set text [simulate transient "$sources
 xlo lo_p lo_n 0 jq_lo_source amp=0.2 freq=429.92meg
-.tran 10p 1u 0 20p
+.tran 20p 1u 0 50p
 .save v(if_p) v(if_n) v(xdut.lo_gp) v(xdut.lo_gn) v(xdut.out_p) v(xdut.out_n)
 .control
 run

@@ -19,7 +19,7 @@ xload if_p if_n jq_if_load
 * throughout, which starts from the powered operating point
 .control
 set num_threads=1
-tran 1n 1.2u 0 100p
+tran 1n 1.2u 0 200p
 linearize @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xsu_inj.msky130_fd_pr__nfet_01v8[id]
 set startplot = $curplot
 let start_bias = @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[id]
@@ -27,7 +27,7 @@ let injector = @m.xdut.xbias.xsu_inj.msky130_fd_pr__nfet_01v8[id]
 let injector_ua = 1e6 * injector[length(injector) - 1]
 let held_ua = 1e6 * start_bias[0]
 alter @vpd[pulse] = [ 0 0 0.1u 1n 1n 10u 20u ]
-tran 1n 0.3u 0 100p
+tran 1n 0.3u 0 200p
 linearize @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[id]
 let steady_bias = @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[id]
 let first = length(steady_bias) - 201

@@ -8,7 +8,7 @@ injection) converts the RF input to a 4 MHz IF. A resistively degenerated
 pseudo-differential transconductor feeds an nfet_01v8 switching quad, and
 pfet bleed sources carry half of the transconductor current, so the switches
 and their res_high_po loads carry less current for the same gain. An
-AC-coupled, self-biased CMOS limiter squares the LO, a beta-multiplier bias
+AC-coupled, self-biased CMOS limiter in two cells squares the LO, a beta-multiplier bias
 with start-up sets every current, and an nfet_01v8_lvt source-follower
 buffer drives the IF pins. A 3 pF capacitor across the load nodes filters
 the sum product and the LO ripple before the buffer.
@@ -21,15 +21,20 @@ Block diagram
 
 ::
 
-   lo_p,lo_n --> jq_limiter --lo_gp,lo_gn--> +------------- jq_core -------------+
-                     ^    (AC-coupled)        | jq_gm + bleed -> jq_quad -> jq_load |--out_p,out_n--> jq_ifbuf --> if_p,if_n
-   rf_p,rf_n ---------|---------------------> |                                     |                    ^
-                      | vlo_dc                +---------^----------------^----------+                    |
-   pd ----------> jq_bias --------------------------- vgm ------------ vbleed               nbias ------'
+   lo_p,lo_n --> jq_lo_input --ck_p,ck_n--> jq_lo_driver --lo_gp,lo_gn--> +------------- jq_core -------------+
+                    ^  (AC-coupled)              ^   ^                     | jq_gm + bleed -> jq_quad -> jq_load |--out_p,out_n--> jq_ifbuf --> if_p,if_n
+   rf_p,rf_n -------|---------------------------- |---|-------------------> |                                     |                    ^
+                    | pd                      pdb |   | vlo_dc              +---------^----------------^----------+                    |
+   pd --------------+---------------> jq_bias ----+---+----------------------------- vgm ------------ vbleed              nbias ------'
 
 jq_core (the transconductor, the quad, the loads and their capacitors) is
-drawn common-centroid and signed off on its extraction. The limiter, the
-bias and the IF buffer are schematics.
+drawn common-centroid and signed off on its extraction. The limiter is two
+cells: jq_lo_input holds the AC-coupled, self-biased first stages of both
+phases, the second inverters and the pd complement pdb, and jq_lo_driver
+holds the output stages with their cross-coupled keepers, the coupling and
+shunt capacitors, the gate bias to vlo_dc and the clamps; under pd its
+inputs ck_p and ck_n rest low. The limiter cells, the bias and the IF
+buffer are schematics.
 
 Ports
 -----
@@ -323,8 +328,9 @@ held at the LO levels measured in a transient of the transistors.
    * - a3/a1
      - DC sweep of vgm with vbleed held, each side's current from its load
        resistors, the pair taken as i(v) = I(V0 + v/2) - I(V0 - v/2), fitted
-       in odd powers over the span where both sides keep half their rest
-       current
+       in odd powers over the peak gate swing of two -25 dBm tones in phase,
+       the swing of the two-tone run, and within the span where both sides
+       keep a tenth of their rest current
    * - rin, cin, kg, a1
      - .ac from the source EMF at 433.92 MHz
    * - gsw, go, co
@@ -337,7 +343,8 @@ held at the LO levels measured in a transient of the transistors.
    * - i0, vs0
      - operating point with the quad gates held
    * - b1, b3, vcm_if
-     - DC sweep of jq_ifbuf with the IF load
+     - DC sweep of jq_ifbuf with the IF load, fitted over the peak swing at
+       the load nodes of the model's own two-tone run
 
 The model's two-tone run takes its LO from one period of the quad gate
 waveform of the transistors, repeated. The model bench drives the model's
@@ -346,8 +353,8 @@ gates with the whole gate waveform of its own transistor run.
 Not characterised
 -----------------
 
-The limiter, the bias and the IF buffer are not drawn, so their wiring is
-not in any figure. Image rejection (the I/Q pair comes later), the 1 dB
+The limiter cells (jq_lo_input and jq_lo_driver), the bias and the IF buffer
+are not drawn, so their wiring is not in any figure. Image rejection (the I/Q pair comes later), the 1 dB
 compression point, RF-to-IF and LO-to-IF isolation, supply rejection, other
 LO amplitudes and IF loads, and mismatch in any figure but the LO leakage are
 not characterised. The noise figure is an estimate from .noise at two

@@ -184,8 +184,9 @@ Gain margin at ss_hot (R2-2)
 Even switch count (R2-4)
    Seven units a switch gave 28 quad units, which no even array places
    exactly common-centroid. Each switch is now 8 units of 3.5 um, the same
-   28 um in all, placed ABCDABCD DCBADCBA over CDABCDAB BADCDCBA with
-   dummies at the row ends.
+   28 um in all, placed ABCDABCD DCBADCBA over CDABCDAB BADCBADC with
+   dummies at the row ends, as layout/jq_core.tcl draws them (an earlier
+   version of this note and of the README gave BADCDCBA in error).
 
 Tone spacing and the interferer bench (R2-3, R2-5)
    The fixture's two-tone source now spaces its tones 1 MHz apart (433.92 and
@@ -265,19 +266,22 @@ output still swung down to it. R3-1 below gives the cause and the fix.
 Crossings
 ---------
 
-``make -j2 crossings`` ran each block's shortest bench on the extracted core
-at the four crossings of the specification's ranges. No block stopped
-working, and every row held. The one miss is the stretch row supply_stretch
-(4.77 mA at ff_hot_low_vdd), which the specification bounds at tt alone.
+Each block's shortest bench was run on the extracted core at the four
+crossings of the specification's ranges, on the release after the repairs of
+R3-1 and R3-3, as ``make crossings`` runs them (``signoff sim
+crossings/jarrah_quad.toml BENCH --corner C -j 1``, each in its own folder).
+No block stopped working, and every row held. The one miss is the stretch
+row supply_stretch (4.82 mA at ff_hot_low_vdd), which the specification
+bounds at tt alone.
 
 =============== ========= ========= ====== ======== ========= ======== ============
 Crossing        IF gain   gain      supply start-up phase     pd       wake-up
                 (dB)      (dB)      (mA)   (us)     margin    current  (us)
 =============== ========= ========= ====== ======== ========= ======== ============
-ss_hot_high     6.88      8.47      3.80   0.051    72.3 deg  0.018 uA 0.56
-ff_hot_low_vdd  6.03      7.69      4.77   0.036    86.5 deg  0.100 uA 0.44
-ff_cold_high    8.40      9.80      3.17   0.027    87.3 deg  0.0003   0.56
-ss_cold_low     7.29      8.45      3.94   0.031    71.3 deg  0.0003   0.44
+ss_hot_high     7.07      8.48      3.85   0.051    72.3 deg  0.025 uA 0.56
+ff_hot_low_vdd  6.09      7.69      4.82   0.036    86.5 deg  0.110 uA 0.44
+ff_cold_high    8.40      9.80      3.18   0.027    87.3 deg  0.0003   0.56
+ss_cold_low     7.29      8.44      3.96   0.031    71.3 deg  0.0003   0.44
 =============== ========= ========= ====== ======== ========= ======== ============
 
 The crossings are ss with high resistors and capacitors at 125 C and 1.62 V
@@ -285,9 +289,12 @@ The crossings are ss with high resistors and capacitors at 125 C and 1.62 V
 (ff_hot_low_vdd), ff with high resistors and capacitors at -40 C and 1.98 V
 (ff_cold_high) and ss with low resistors and capacitors at -40 C and 1.98 V
 (ss_cold_low). The load common mode stayed between 1.01 V (ss_hot_high) and
-1.55 V (ff_cold_high), and the quad gates between -0.17 V (ss_cold_low) and
-1.67 V (ss_hot_high) through power-down and wake-up. The start-up injector
-carried at most 1.8e-5 uA at the end of any start-up run.
+1.55 V (ff_cold_high), the IF buffer's sink margin between 0.22 V
+(ss_hot_high) and 0.84 V (ff_cold_high), and the quad gates between -0.17 V
+(ss_cold_low) and 1.66 V (ss_hot_high) through power-down and wake-up. The
+start-up injector carried at most 1.8e-5 uA at the end of any start-up run.
+Before the repair of the IF buffer the IF gain read 6.88 dB at ss_hot_high
+and 6.03 dB at ff_hot_low_vdd.
 
 Model
 -----
@@ -403,7 +410,7 @@ Quad wiring symmetry (R3-3)
    drains outside, so that each drain lies beside each output once. A vss
    track on each side of each row, tied to the quad's substrate columns,
    gives both drains the same neighbours and keeps the LO lines off them.
-   The lower row now reads CDABCDAB BADCBADC. In ``make extract`` the four
+   The order of the units is unchanged. In ``make extract`` the four
    drain-output couplings read 11.08, 11.17, 11.23 and 11.15 fF (before
    9.57, 12.60, 9.75 and 9.78 fF) and the outputs' LO couplings 1.763 and
    1.738 fF (before 3.435 and 1.797 fF). tests/core_symmetry.test reads that
@@ -472,6 +479,53 @@ Simulator settings and run lengths (R3-2)
    own, linearity_records, which ``make plots`` runs, because no row needs
    them. The twotone bench, which no row uses either, keeps reltol=1e-4 in
    its own deck, because its products lie about 50 dB under the tones.
+
+Simulator settings, second round (R3-2)
+   CI with the settings above, pinned to two cores on a clean clone with an
+   empty HOME (commit 69dd2ea), took 29.8 minutes and 57.9 CPU-minutes,
+   over the aim of 50. The run folders' file times put the wake runs first
+   (687 s for the four corners), then the noise (458 s), the leakage (430 s
+   for 20 samples), the model (401 s), the linearity (239 s), the start-up
+   (214 s) and the conversion (220 s, and 216 s in the core's run), with
+   the faults at 528 s. A second round looser again was run on the same
+   netlists (commit 69dd2ea), each run as ``signoff sim
+   signoff/jarrah_quad.toml BENCH --corner C -j 1`` at the four corners and
+   the leakage at tt with ``--samples 20``, against the figures of that CI
+   run:
+
+   ============= ============================== ==============================
+   Bench         Before                         Now
+   ============= ============================== ==============================
+   noise         20 ps on its 1 us transient    50 ps
+   leakage       20 ps                          50 ps
+   model         20 ps on the model's own run   50 ps
+   linearity     20 ps on the 0.25 us LO run    50 ps
+   start-up      100 ps                         200 ps
+   ============= ============================== ==============================
+
+   ======================== =================== ============ ===========
+   Figure                   Largest change      Corner       Tolerance
+   ======================== =================== ============ ===========
+   nf_dsb_db                -0.009 dB           ff_hot       0.1 dB
+   nf_dsb_500k_db           +0.056 dB           ss_hot       0.1 dB
+   gain_error_db            0                   all          0.05 dB
+   iip3_dbm                 +0.024 dB           tt           0.3 dB
+   start_us                 0                   all          0.02 us
+   lo_leak_dbm, worst       +0.03 dB            tt sample 8  1 dB
+   ======================== =================== ============ ===========
+
+   The noise bench's LO slope at the quad gates, which is not a row, reads
+   lower again with the 50 ps ceiling (15.1 against 18.5 V/ns at tt, 9.4
+   against 11.9 V/ns at ss_hot), so the switching window is wider and the
+   noise figure errs high; the 500 kHz figure at ss_hot moved most, by
+   0.056 dB. The CPU time of these runs, six side by side on the spare
+   cores of an 8-core machine, was 225 s for the leakage samples (430 s
+   before), 70 to 80 s a noise run (104 to 131 s), 83 to 97 s a model run
+   (92 to 109 s), 42 to 61 s a linearity run (57 to 65 s) and 40 to 55 s a
+   start-up run (47 to 60 s). The wake and conversion runs were left as
+   they are: their step ceiling is the 50 ps at which the first round
+   stopped, because 100 ps moved the gain by 0.027 dB and made the wake run
+   slower, and the wake run must reach past 2 us after pd falls.
 
 Wiring of the core in the noise bench (R3-5)
    The noise bench simulates jq_core's schematic, because its estimator

@@ -7,6 +7,9 @@ carry their fixes. The second round found SR1 to SR3 against the changed plan.
 The first landed design was then reviewed by reading its cells, benches and
 measurement code, by hand calculation, by single-corner runs and by two-tone
 runs on transistors at the four corners, and that round found R2-1 to R2-5.
+The release in which both sign-off runs read SIGNOFF PASS was reviewed by
+reading, by operating points and DC sweeps at ss_hot, by a separate two-tone
+deck and by a CI run pinned to two cores, and that round found R3-1 to R3-6.
 Each finding is kept below with the run or test that covers it and its state
 in this release. A state names the run that showed it; "the sign-off run" is
 ``signoff run signoff/jarrah_quad.toml`` of this release and "the core's
@@ -223,3 +226,73 @@ bench or part does not exist yet, and such an item stands in
      - reading; ``make interferer``
      - Rewritten. ``make interferer`` gives feed_min_ratio = 0.271 at
        ss_cold, a mean feed of 599 uA a side.
+   * - R3-1
+     - The IF buffer's sinks (ten units of w=2 l=1 a side) sat in triode at
+       ss_hot, V_DS 0.377 V against V_DSAT 0.394 V, and made the buffer's
+       cubic term -0.0706 per V squared against -0.0024 at tt. The IF pins
+       lost 1.9 dB of IIP3 and 1.7 dB of gain at ss_hot.
+     - serious
+     - Sinks and the nbias diode of jq_bias at w=20 l=1, ten times the W/L,
+       at the same current. The conversion bench prints the smaller sink
+       margin V_DS - V_DSAT of the two sides as sink_margin_v.
+     - conversion bench (sink_margin_v, function, supply); ``make
+       crossings``; ``make twotone``
+     - Met. sink_margin_v is 0.180 V at worst (ss_hot) at the four corners
+       and 0.222 V at worst (ss_hot_high) at the crossings; IF-pin gain at
+       ss_hot @@IFGAIN_SSHOT@@ dB (5.39 dB before); supply at tt
+       @@IDD_TT@@ mA; in ``make twotone`` the IF pins lie within 0.46 dB of
+       the load nodes at every corner (1.9 dB at ss_hot before). Design
+       notes, "IF buffer sinks in triode (R3-1)".
+   * - R3-2
+     - Pinned to two cores, CI of the release took 53 minutes and 99
+       CPU-minutes, which left too little of the 120 minutes for the drawn
+       blocks and the I/Q pair.
+     - serious for the work that follows
+     - reltol=1e-3 and longer step ceilings and shorter runs, chosen by a
+       comparison with the earlier settings at the four corners in which no
+       row's figure moved by more than its tolerance.
+     - the comparison and the CPU table in the design notes; one CI run
+       pinned to two cores
+     - Met. CI pinned to two cores on a clean clone with an empty HOME took
+       @@CI_WALL@@ minutes and @@CI_CPU@@ CPU-minutes (aim 50). Design
+       notes, "Simulator settings and run lengths (R3-2)" and "CPU time per
+       run".
+   * - R3-3
+     - The extraction gave 12.6 fF from d_p to out_n against 9.6 to 9.8 fF
+       for the other drain-output pairs, and 3.4 fF from out_p to the LO
+       lines against 1.8 fF from out_n.
+     - moderate, serious for the I/Q pair
+     - Drains on the outer tracks and outputs on the inner ones, the outputs
+       swapped between the rows, and a vss track on each side of each row.
+     - tests/core_symmetry.test on the extraction of ``make extract``
+     - Met. Drain-output couplings 11.08, 11.17, 11.23 and 11.15 fF; the
+       outputs' LO couplings 1.763 and 1.738 fF, in the CI run's test.
+   * - R3-4
+     - The model's cubic terms were compared with no transistor run; at
+       ss_cold the model's IIP3 was 1.71 dB above the two-tone at the IF
+       pins and 1.46 dB at the load nodes.
+     - moderate
+     - a3 fitted over the gate swing of the two-tone run and b3 over the
+       load swing of the two-tone run.
+     - the model against ``make twotone`` at the four corners in the design
+       notes; iip3 and model_gain rows
+     - @@R34_STATE@@
+   * - R3-5
+     - The noise bench lumped the extracted capacitance of out_p and out_n
+       to vss, the 144 fF that Magic counts twice over the MIMs included,
+       and left out the Gm gate wiring.
+     - moderate
+     - Every extracted capacitance between jq_core's named nets on the
+       schematic's nodes, couplings kept, with the MIM overlap taken off.
+     - noise bench; tests/noise.test on small extractions in tests/cases
+     - Fixed. The noise figure rose by 0.19 to 0.27 dB on the earlier
+       release; nf_dsb is @@NF_WORST@@ dB at worst in the sign-off run.
+   * - R3-6
+     - Records: the noise plot's first bar held five device groups, the fit
+       span at ss_hot was recorded as 0.052 V, the README's lower quad row
+       read BADCDCBA, and two benches had deck runners of their own.
+     - minor
+     - Five bars from the noise bench's group terms, the records corrected,
+       one deck runner in tcl/jqmeasure.
+     - reading; tests/deck.test
+     - Fixed.

@@ -9,7 +9,11 @@ pseudo-differential transconductor feeds an nfet_01v8 switching quad through
 pfet bleed sources that carry part of the transconductor current, so the
 switches and their res_high_po loads carry less current for the same gain. An
 AC-coupled, self-biased CMOS limiter squares the LO with fast edges, so the
-window in which both switches of a pair conduct stays short. A beta-multiplier
+window in which both switches of a pair conduct stays short. The limiter is
+two cells: jq_lo_input (the AC-coupled, self-biased first stages, the second
+inverters and the pd complement) and jq_lo_driver (the output stages with
+their keepers, coupling capacitors, gate bias and clamps), which the drawn
+macro and the I/Q variant reuse. A beta-multiplier
 bias with start-up and enable, and an nfet_01v8_lvt source-follower IF buffer
 complete the macro. A power-down pin stops all current but leakage. A
 3 pF kit capacitor across the load nodes keeps the sum product and the LO
@@ -22,11 +26,11 @@ directly, so there is no RTL, Icarus testbench or OpenROAD flow. The
 datasheet is `doc/datasheet.rst`.
 
 ```
- lo_p,lo_n --> jq_limiter --lo_gp,lo_gn--> +------------- jq_core -------------+
-                   ^    (AC-coupled)        | jq_gm + bleed -> jq_quad -> jq_load |--out_p,out_n--> jq_ifbuf --> if_p,if_n
- rf_p,rf_n ---------|---------------------> |                                     |                    ^
-                    | vlo_dc                +---------^----------------^----------+                    |
- pd ----------> jq_bias --------------------------- vgm ------------ vbleed               nbias ------'
+ lo_p,lo_n --> jq_lo_input --ck_p,ck_n--> jq_lo_driver --lo_gp,lo_gn--> +------------- jq_core -------------+
+                  ^  (AC-coupled)              ^   ^                     | jq_gm + bleed -> jq_quad -> jq_load |--out_p,out_n--> jq_ifbuf --> if_p,if_n
+ rf_p,rf_n -------|---------------------------- |---|-------------------> |                                     |                    ^
+                  | pd                      pdb |   | vlo_dc              +---------^----------------^----------+                    |
+ pd --------------+---------------> jq_bias ----+---+----------------------------- vgm ------------ vbleed              nbias ------'
 ```
 
 ## Ports
@@ -52,8 +56,12 @@ jq_core is drawn, and every deck of both runs simulates the jq_core netlist
 that Magic extracts from the layout in the same run (capacitance only), with
 the limiter, the bias and the IF buffer as schematics. The noise bench is the
 exception: its estimator sorts each device's noise by the schematic's
-instance names, so it simulates jq_core's schematic and adds the extracted
-wiring capacitance of the quad source and load nodes as lumped capacitors.
+instance names, so it simulates jq_core's schematic and adds every
+capacitance of the core's extraction between named nets on the schematic's
+nodes, couplings kept, without the metal3 to metal4 overlap over each MIM
+that Magic counts again beside the MIM device. The wiring of the unit source
+nodes and resistor middle nodes, which have no name in the extraction and no
+node in the schematic, is left out and printed as `wire_unnamed_ff`.
 signoff labels a figure "on the schematic" whenever any block of its netlist
 is a schematic, so its table says so for the rows below that use the
 extracted core too; the core's run, which holds the gain row on the extracted
@@ -131,7 +139,7 @@ the bottom row, with the gate bias resistors above them. The Gm units stand
 in two ABBA rows, mirrored, each unit over its own degeneration segment and
 with a dummy at each end. The bleed sources form two ABBA rows in one n-well.
 The quad's 32 units stand in two rows (ABCDABCD DCBADCBA over CDABCDAB
-BADCDCBA), so that all four switch centroids coincide and each LO phase and
+BADCBADC), so that all four switch centroids coincide and each LO phase and
 each output see the same neighbours. The loads are interdigitated (dummy, P,
 N, N, P, dummy), and the filter capacitors sit symmetrically beside the quad.
 The LO lines leave at the top edge and never cross the RF or gate wiring, so
@@ -144,13 +152,14 @@ above.
 | Path | Contents |
 |---|---|
 | `cells/jarrah_quad.spice` | top level, connecting the blocks, with the estimated wire capacitance between them (hand-written) |
-| `cells/jq_limiter.spice`, `cells/jq_ifbuf.spice` | LO limiter and IF buffer (hand-written) |
+| `cells/jq_lo_input.spice`, `cells/jq_lo_driver.spice` | the LO limiter's input cell (first stages, second inverters, pd complement) and driver cell (output stages, keepers, coupling capacitors, gate bias, clamps) (hand-written) |
+| `cells/jq_ifbuf.spice` | IF buffer (hand-written) |
 | `cells/jq_gm.spice`, `jq_quad.spice`, `jq_load.spice`, `jq_core.spice`, `jq_bias.spice` | transconductor with bleed, switching quad, loads, the drawn core with its filter and decoupling capacitors, and the bias; typed out by `cells/make_cells.tcl` from its size parameters, because they repeat unit devices |
 | `layout/jq_core.tcl` | Magic script that draws jq_core from the kit's device generators and writes `build/layout/jq_core.gds`; its sizes are set once at its top, under the names of `cells/make_cells.tcl` |
 | `layout/render.py` | renders the built layout to `doc/jq_core_layout.png` with KLayout's Python module |
 | `model/jq_mixer.va` | Verilog-A model of jq_core and the IF buffer, compiled by OpenVAF into `build/model/jq_mixer.osdi` |
 | `benches/` | ngspice decks, the shared source and load fixture, the Tcl noise and wake-up measurements, and the linearity and model benches with their shared parameter fit (`model_fit.tcl`) |
-| `tcl/jqmeasure/` | measurement package: ngspice file readers, noise-figure estimator, switch-pair, slope, tone and wake-up measurements, the reader of extracted wiring capacitance, and the model's fits (odd-power and pair fits, small-signal parameters, intercept) |
+| `tcl/jqmeasure/` | measurement package: the one deck runner of the noise and model benches, ngspice file readers, noise-figure estimator, switch-pair, slope, tone and wake-up measurements, the reader of extracted wiring capacitance, and the model's fits (odd-power and pair fits, small-signal parameters, intercept) |
 | `tests/` | tests of the measurement package; their inputs in `tests/cases/`, where two small decks are simulated into `build/cases` by `tests/make_cases.tcl` before each test run; the planted faults in `tests/faults/` |
 | `signoff/` | the two sign-off configurations, the copies of their locked limits and the open items |
 | `crossings/jarrah_quad.toml` | the crossing corners, kept outside `signoff/` so that the sign-off run does not take them |
@@ -179,14 +188,15 @@ items and runs `make check`.
 | `make build` | rebuilds the generated cells and compares them with the committed ones |
 | `make model` | compiles the Verilog-A model with OpenVAF |
 | `make layout` | draws jq_core into `build/layout/jq_core.gds` |
+| `make extract` | extracts the drawn core's capacitance with signoff, for the core's symmetry test |
 | `make picture` | renders the layout to `doc/jq_core_layout.png` |
 | `make sim` | conversion bench at one corner (`CORNER=tt` by default) |
 | `make interferer` | two -25 dBm interferers at ss_cold on the schematic, printing the lowest switch-pair feed |
 | `make twotone` | two -25 dBm tones 1 MHz apart at the four corners, printing the IIP3 and IM3 at the load nodes and the IF pins, and IM2 |
 | `make crossings` | each block's shortest bench at the four crossings, with a summary that fails on a failed run or a missed row (use `-j2` at most) |
-| `make test` | tests of the measurement package |
+| `make test` | extracts the core, then runs the tests of the measurement package and the core's wiring symmetry test |
 | `make check` | all of the above that CI runs, then both sign-off runs |
-| `make plots` | runs the linearity bench at tt, the noise bench at ss_hot and the wakeup bench at tt, and writes the datasheet's plots (installs gnuplot-nox) |
+| `make plots` | runs the linearity_records bench at tt, the noise bench at ss_hot and the wakeup bench at tt, and writes the datasheet's plots (installs gnuplot-nox) |
 | `make pending` | prints the open items |
 
 ## Tools
