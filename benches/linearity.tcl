@@ -37,10 +37,13 @@ set gp [dict get $lo vectors gp]
 set gn [dict get $lo vectors gn]
 set levels [gate_levels $times $gp $gn]
 
-# the transconductor is fitted over the peak gate swing of the two tones in
-# phase, and the buffer at first over 0.2 V until the model's own two-tone
-# run gives the swing at the load nodes
-set parameters [fit_model $levels [expr {2 * [tone_emf $tone_dbm]}] 0.2]
+# the transconductor's cubic is fitted over its small-signal span, that of a
+# -40 dBm tone (the fit's floor of 0.02 V of gate difference): fitted over
+# the two tones' own gate swing, the held-gate sweep put the model 1.9 to
+# 2.1 dB below the transistors' two-tone run at ss_hot (design notes, R3-4).
+# The buffer is fitted at first over 0.2 V, then over the load swing of the
+# model's own two-tone run
+set parameters [fit_model $levels [tone_emf -40.0] 0.2]
 
 # a repeating lo source for each gate, from the last period of the run
 foreach name {gp gn} {

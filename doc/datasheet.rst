@@ -328,9 +328,8 @@ held at the LO levels measured in a transient of the transistors.
    * - a3/a1
      - DC sweep of vgm with vbleed held, each side's current from its load
        resistors, the pair taken as i(v) = I(V0 + v/2) - I(V0 - v/2), fitted
-       in odd powers over the peak gate swing of two -25 dBm tones in phase,
-       the swing of the two-tone run, and within the span where both sides
-       keep a tenth of their rest current
+       in odd powers over 0.02 V of gate difference, within the span where
+       both sides keep a tenth of their rest current
    * - rin, cin, kg, a1
      - .ac from the source EMF at 433.92 MHz
    * - gsw, go, co
