@@ -107,9 +107,9 @@ which runs the twotone bench on the extracted core at the four corners.
      - Source
      - Run
    * - Conversion gain, source EMF to IF pins, RF at -40 dBm
-     - 5.39
-     - 7.27
-     - 7.67
+     - 5.74
+     - 7.28
+     - 7.69
      - dB
      - extraction
      - sign-off run, conversion
@@ -121,65 +121,65 @@ which runs the twotone bench on the extracted core at the four corners.
      - extraction
      - sign-off run, conversion; core's run
    * - DSB noise figure, 4 MHz IF
-     - 7.49
-     - 8.32
-     - 9.60
+     - 7.68
+     - 8.57
+     - 9.98
      - dB
      - schematic estimate with extracted wiring
      - sign-off run, noise
    * - DSB noise figure, 500 kHz IF
-     - 8.11
-     - 8.80
-     - 10.00
+     - 8.09
+     - 8.89
+     - 10.45
      - dB
      - schematic estimate with extracted wiring
      - sign-off run, noise
    * - IIP3, available power from 200 ohm, at the IF pins
-     - -2.51
-     - 2.60
-     - 4.00
+     - -0.79
+     - 1.47
+     - 3.07
      - dBm
      - model
      - sign-off run, linearity
    * - IIP3 at the IF pins
-     - -1.55
-     - 1.62
-     - 3.03
+     - -0.11
+     - 1.78
+     - 3.17
      - dBm
      - extraction
      - ``make twotone``
    * - IIP3 at the load nodes
-     - -0.99
-     - 2.80
-     - 4.16
+     - -0.45
+     - 1.56
+     - 3.13
      - dBm
      - model
      - sign-off run, linearity
    * - IIP3 at the load nodes
-     - -0.42
-     - 2.08
-     - 3.37
+     - -0.38
+     - 2.07
+     - 3.39
      - dBm
      - extraction
      - ``make twotone``
    * - Model gain error at the load nodes
      - 0.07
-     - 0.16
+     - 0.15
      - 0.17
      - dB
      - model against extraction
      - sign-off run, model
    * - Supply current
-     - 2.68
-     - 3.69
-     - 5.56
+     - 2.69
+     - 3.71
+     - 5.60
      - mA
      - extraction
      - sign-off run, conversion
    * - Power-down current, LO applied
-     - 0.0001
+     - 0.0002
      - 0.0003
-     - 0.15
+     - 0.16
      - uA
      - extraction
      - sign-off run, sleep
@@ -193,17 +193,24 @@ which runs the twotone bench on the extracted core at the four corners.
    * - Bias start-up from the pd-high state
      - 0.027
      - 0.036
-     - 0.054
+     - 0.053
      - us
      - extraction
      - sign-off run, startup
    * - LO leakage into the 200 ohm source, worst of 20 mismatch samples
      -
-     - -83.5
+     - -82.9
      -
      - dBm
      - extraction, tt only
      - sign-off run, leakage
+   * - IF buffer sink margin, V_DS - V_DSAT
+     - 0.18
+     - 0.54
+     - 0.68
+     - V
+     - schematic
+     - sign-off run, conversion
    * - Limiter phase margin
      - 71.3
      - 79.0
@@ -228,7 +235,7 @@ which runs the twotone bench on the extracted core at the four corners.
    * - LO input impedance, real part, differential, 429.92 MHz
      - 10.2
      - 11.6
-     - 36.4
+     - 36.5
      - kohm
      - schematic, small signal
      - sign-off run, linearity
@@ -255,14 +262,13 @@ the limiter's self-biased first stage, whose small-signal impedance moves
 widely over the corners while staying far above 50 ohm. It is driven from a
 low-impedance source and needs no match.
 
-The model's IIP3 at the IF pins is 0.98 dB above the transistors at tt and
-0.96 dB below them at ss_hot, the worst corner of both. At ss_cold it is
-1.71 dB above them. Between the load nodes and the IF pins the model loses
-1.5 dB of IIP3 at ss_hot and at most 0.3 dB elsewhere, because the buffer's
-DC transfer at ss_hot holds a cubic term (-0.071 per V squared) that is about 30
-times that at tt, at an output common mode of 0.38 V. Which device of the
-buffer makes it has not been traced. Sinks of twice the width did not raise
-the transistors' IF-pin figure at ss_hot.
+The model's IIP3 lies within 0.80 dB of ``make twotone`` at every corner,
+at the IF pins and at the load nodes; it reads below the transistors except
+at ss_cold, where it is 0.52 dB above them at the IF pins. Its
+transconductor cubic is fitted over the small-signal span, which was chosen
+by that agreement, so the two-tone runs are not an independent check of it.
+Between the load nodes and the IF pins the transistors lose 0.46 dB of IIP3
+at ss_hot and at most 0.41 dB elsewhere.
 
 Curves
 ------
@@ -281,7 +287,9 @@ against the input power of each of two tones 1 MHz apart (``make plots``).
 .. image:: plot_noise.png
 
 Parts of the noise factor at ss_hot, the corner with the highest noise
-figure, from the noise bench (``make plots``).
+figure, from the noise bench (``make plots``): the RF part split into the
+source, the Gm devices, their degeneration, the bleed and the bias
+resistors, then the IF parts and the switches.
 
 .. image:: plot_wakeup.png
 
@@ -297,9 +305,9 @@ Power-down and wake-up
 
 With pd high every bias current stops, the limiter outputs rest low, and the
 coupling capacitors hold about 0 V, so the quad gates stay between -0.17 V
-and 1.72 V through power-down and wake-up. The macro then draws 0.15 uA at
+and 1.73 V through power-down and wake-up. The macro then draws 0.16 uA at
 most (ff_hot, 1.98 V, 125 C, with the LO applied). When pd falls the bias
-loop is started by its injector within 0.054 us, and the IF reaches 1 dB of
+loop is started by its injector within 0.053 us, and the IF reaches 1 dB of
 its final amplitude within 0.56 us (ss_cold). The start-up injector turns
 itself off once the loop runs.
 
@@ -362,4 +370,4 @@ crossings of the specification's ranges (ss with high R at 125 C, ff at 125 C
 and 1.62 V, ff with high R at -40 C, ss at 1.98 V and -40 C) were run by
 ``make crossings`` outside the sign-off run, on conversion, start-up, limiter
 loop, wake-up and power-down, and every row held there. The stretch supply
-figure was 4.77 mA at ff, 1.62 V and 125 C.
+figure was 4.82 mA at ff, 1.62 V and 125 C.

@@ -364,7 +364,7 @@ Agreement with the transistors (R3-4)
    ``make twotone``, so that run is no longer an independent check of the
    cubic terms. Why the held-gate sweep at ss_hot bends more than the
    switching transistors was not found; the Gm devices' drain margin at
-   the LO crossing is smallest there (0.039 V in the noise bench).
+   the LO crossing is smallest there (0.045 V in the noise bench).
 
 IF pins at ss_hot
    The buffer fit explained the 1.9 dB gap between the load nodes and the
@@ -563,6 +563,75 @@ Simulator settings, second round (R3-2)
    they are: their step ceiling is the 50 ps at which the first round
    stopped, because 100 ps moved the gain by 0.027 dB and made the wake run
    slower, and the wake run must reach past 2 us after pd falls.
+
+CPU time per run (R3-2)
+   With the second round's settings, CI pinned to two cores on a clean
+   clone with an empty HOME (``taskset -c 0,1 bash .ci/run``, commit
+   da25e19) was green in 23.5 minutes of wall time and took 45.6
+   CPU-minutes (2691 s user and 47 s system), against 53 minutes and 99
+   CPU-minutes for the release before the review. Each run folder's time
+   below is the span of its files' modification times, the measure the
+   review used; each folder holds one single-threaded ngspice run at a
+   time, so its span is close to its CPU time. The folders add up to
+   2945 s, 8% over the measured CPU time, because two runs shared the two
+   cores with signoff's own work.
+
+   =============================== =========== ===================================
+   Run                             Corner      Seconds
+   =============================== =========== ===================================
+   core's run: conversion          tt          45
+   core's run: conversion          ss_cold     46
+   core's run: conversion          ss_hot      51
+   core's run: conversion          ff_hot      49
+   core's run: drc                             6
+   core's run: layout_load_short               3
+   conversion                      tt          59
+   conversion                      ss_cold     53
+   conversion                      ss_hot      60
+   conversion                      ff_hot      55
+   wakeup                          tt          168
+   wakeup                          ss_cold     147
+   wakeup                          ss_hot      152
+   wakeup                          ff_hot      146
+   noise                           tt          93
+   noise                           ss_cold     91
+   noise                           ss_hot      69
+   noise                           ff_hot      68
+   model                           tt          94
+   model                           ss_cold     97
+   model                           ss_hot      82
+   model                           ff_hot      88
+   linearity                       tt          50
+   linearity                       ss_cold     58
+   linearity                       ss_hot      42
+   linearity                       ff_hot      49
+   startup                         tt          46
+   startup                         ss_cold     37
+   startup                         ss_hot      40
+   startup                         ff_hot      43
+   sleep                           tt          13
+   sleep                           ss_cold     13
+   sleep                           ss_hot      13
+   sleep                           ff_hot      11
+   limiter_loop                    each corner 0
+   leakage, 20 samples             tt          226 (10 to 13 a sample)
+   fault gm_replica_full_unit      tt          84
+   fault gm_replica_full_unit      ss_cold     44
+   fault gm_replica_full_unit      ss_hot      76
+   fault gm_replica_full_unit      ff_hot      78
+   fault startup_unconnected       tt          40
+   fault startup_unconnected       ss_cold     70
+   fault startup_unconnected       ss_hot      66
+   fault startup_unconnected       ff_hot      75
+   fault quad_pair_crossed         tt          44
+   fault doubled_window                        5
+   =============================== =========== ===================================
+
+   The wake runs take a fifth of the whole. Their step ceiling stays at
+   50 ps, since 100 ps made them slower, and their length at 2.5 us, so
+   that they reach past 2 us after pd falls. The faults that judge the
+   iip3 and bias_startup rows run those benches at all four corners again,
+   so each setting of the linearity and start-up benches counts twice.
 
 Wiring of the core in the noise bench (R3-5)
    The noise bench simulates jq_core's schematic, because its estimator

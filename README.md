@@ -47,14 +47,14 @@ datasheet is `doc/datasheet.rst`.
 
 The figures below come from `signoff run signoff/jarrah_quad.toml` (the
 sign-off run) and `signoff run signoff/jq_core.toml` (the core's run) of this
-release, as called by `make check`, at the four corners of the
+release, as called by `make check` in the CI run below, at the four corners of the
 specification: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C),
 ss_hot (1.62 V, 125 C, low R and C) and ff_hot (1.98 V, 125 C, low R and C).
 The worst corner is given, with the spread over the corners.
 
 jq_core is drawn, and every deck of both runs simulates the jq_core netlist
 that Magic extracts from the layout in the same run (capacitance only), with
-the limiter, the bias and the IF buffer as schematics. The noise bench is the
+the limiter cells, the bias and the IF buffer as schematics. The noise bench is the
 exception: its estimator sorts each device's noise by the schematic's
 instance names, so it simulates jq_core's schematic and adds every
 capacitance of the core's extraction between named nets on the schematic's
@@ -69,43 +69,44 @@ core with no other row, says "extracted netlists".
 
 | Row | Limit | Result, worst corner | Range over corners | Netlist of jq_core |
 |---|---|---|---|---|
-| conversion gain to the IF pins, tt (function_tt) | at least 3 dB | 7.27 dB | tt only | extracted |
-| conversion gain to the IF pins (function) | at least 3 dB | 5.39 dB at ss_hot | 5.39 to 7.67 dB | extracted |
+| conversion gain to the IF pins, tt (function_tt) | at least 3 dB | 7.28 dB | tt only | extracted |
+| conversion gain to the IF pins (function) | at least 3 dB | 5.74 dB at ss_hot | 5.74 to 7.69 dB | extracted |
 | voltage conversion gain at the load nodes (gain) | at least 6 dB | 7.11 dB at ss_hot | 7.11 to 9.05 dB | extracted, in both runs |
-| DSB noise figure at 4 MHz (nf_dsb) | at most 15 dB | 9.60 dB at ss_hot | 7.49 to 9.60 dB | schematic with extracted wiring, estimate |
-| DSB noise figure at 500 kHz (nf_dsb_500k, stretch) | at most 18 dB | 10.00 dB at ss_hot | 8.11 to 10.00 dB | schematic with extracted wiring, estimate |
-| IIP3 at the IF pins (iip3) | at least -8 dBm | -2.51 dBm at ss_hot | -2.51 to 4.00 dBm | model, fitted on the extracted core |
+| DSB noise figure at 4 MHz (nf_dsb) | at most 15 dB | 9.98 dB at ss_hot | 7.68 to 9.98 dB | schematic with extracted wiring, estimate |
+| DSB noise figure at 500 kHz (nf_dsb_500k, stretch) | at most 18 dB | 10.45 dB at ss_hot | 8.09 to 10.45 dB | schematic with extracted wiring, estimate |
+| IIP3 at the IF pins (iip3) | at least -8 dBm | -0.79 dBm at ss_hot | -0.79 to 3.07 dBm | model, fitted on the extracted core |
 | model against transistors (model_gain) | at most 0.5 dB | 0.17 dB at ff_hot | 0.07 to 0.17 dB | model against extracted |
 | wake-up (wake) | at most 2 us | 0.56 us at ss_cold | 0.44 to 0.56 us | extracted |
-| power-down current with LO (pd_current) | at most 5 uA | 0.15 uA at ff_hot | 0.0001 to 0.15 uA | extracted |
-| LO leakage, worst of 20 mismatch samples (lo_leakage) | at most -55 dBm | -83.5 dBm at tt | tt only | extracted |
-| supply current (supply, supply_stretch) | at most 6 mA, stretch 4 mA | 3.69 mA | tt only | extracted |
-| bias start-up (bias_startup) | at most 1 us | 0.054 us at ss_cold | 0.027 to 0.054 us | extracted |
+| power-down current with LO (pd_current) | at most 5 uA | 0.16 uA at ff_hot | 0.0002 to 0.16 uA | extracted |
+| LO leakage, worst of 20 mismatch samples (lo_leakage) | at most -55 dBm | -82.9 dBm at tt (sample 8) | tt only | extracted |
+| supply current (supply, supply_stretch) | at most 6 mA, stretch 4 mA | 3.71 mA | tt only | extracted |
+| bias start-up (bias_startup) | at most 1 us | 0.053 us at ss_cold | 0.027 to 0.053 us | extracted |
 | limiter phase margin (limiter_pm) | at least 45 deg | 71.3 deg at ss_hot | 71.3 to 88.6 deg | not in the bench |
 
 The model's parameters come from block simulations of the run's own netlist
 at the same corner, inside the linearity and model benches (`benches/model_fit.tcl`).
-The linearity bench also prints the model's IIP3 at the load nodes (-0.99
-dBm at worst, ss_hot) and the RF and LO input impedances, and writes the
-model's two-tone and IF-frequency records for the datasheet's plots.
+The linearity bench also prints the model's IIP3 at the load nodes (-0.45
+dBm at worst, ss_hot) and the RF and LO input impedances. The linearity_records
+bench, which `make plots` runs, writes the model's two-tone and
+IF-frequency records for the datasheet's plots.
 
 The noise figure is an estimate, because ngspice has no periodic noise
 analysis. The noise bench combines .noise runs at a steady point (quad gates
 held at the LO high and low levels measured in a transient) and at the
 crossing level, weighted by the switching window. The supply current at the
-other corners is 2.68 mA (ss_cold), 4.83 mA (ss_hot) and 5.56 mA (ff_hot);
-the specification bounds it at tt only. The four planted faults of the
-sign-off run and the layout fault of the core's run are caught. One of them,
-`tests/faults/gm_replica_full_unit.patch`, draws the Gm replica as a whole
-unit in place of half of one; the switches are then left with a quarter of
-their rest current and clip on small signals, and the model's IIP3 falls to
--14.8 dBm at tt (the extracted core in `make twotone` gives -13.4 dBm
-there).
+other corners is 2.69 mA (ss_cold), 4.92 mA (ss_hot) and 5.60 mA (ff_hot);
+the specification bounds it at tt only. The conversion bench also prints the
+IF buffer's sink margin V_DS - V_DSAT, 0.18 V at worst (ss_hot). The four
+planted faults of the sign-off run and the layout fault of the core's run
+are caught. One of them, `tests/faults/gm_replica_full_unit.patch`, draws
+the Gm replica as a whole unit in place of half of one; the switches are
+then left with a quarter of their rest current and clip on small signals,
+and the model's IIP3 falls to -14.4 dBm at tt and -15.4 dBm at ss_cold at tt.
 
 The noise bench also prints the design margins of the plan. The conducting
-switch keeps V_DS - V_DSAT - 0.1 V of at least 0.033 V, and the Gm device
-keeps V_DS - V_DSAT of at least 0.030 V at the LO crossing, both at ss_hot.
-The quad gates stay between -0.17 V (ss_hot) and 1.72 V (ff_hot) through
+switch keeps V_DS - V_DSAT - 0.1 V of at least 0.055 V, and the Gm device
+keeps V_DS - V_DSAT of at least 0.045 V at the LO crossing, both at ss_hot.
+The quad gates stay between -0.17 V (ss_hot) and 1.73 V (ff_hot) through
 power-down and wake-up.
 
 Outside the sign-off run, `make twotone` runs two tones of -25 dBm available
@@ -114,19 +115,26 @@ crossings` runs each block's shortest bench at the four crossings of the
 specification's ranges (ss with high R at 125 C and 1.62 V, ff with low R at
 125 C and 1.62 V, ff with high R at -40 C and 1.98 V, ss with low R at -40 C
 and 1.98 V). Their figures are recorded in `doc/design_notes.rst`.
-In the two-tone runs the IIP3 at the IF pins is -1.55 dBm at worst (ss_hot)
-and 1.62 dBm at tt, and at the load nodes -0.42 dBm at worst (ss_cold). The
-model reads 0.98 dB above them at tt and 0.96 dB below them at ss_hot, within
-the 1 dB aimed for at both, and 1.71 dB above them at ss_cold. The IF pins
-stay within 0.6 dB of the load nodes except at ss_hot, where they are 1.9 dB
-below them; that misses the aim of 1 dB. The model's buffer stage
-shows the same loss, because the buffer's DC transfer at ss_hot has a cubic
-term about 30 times that at tt, at an output common mode of 0.38 V. At
-the crossings every row held, with the gain at the load nodes at 7.69 dB or
-more and the stretch supply row missed only at ff with 1.62 V and 125 C
-(4.77 mA), which the specification bounds at tt alone.
+In the two-tone runs the IIP3 at the IF pins is -0.11 dBm at worst (ss_hot)
+and 1.78 dBm at tt, and at the load nodes -0.38 dBm at worst (ss_cold); the
+IF pins lie within 0.46 dB of the load nodes at every corner. The model lies
+within 0.80 dB of them at every corner, at both places; its transconductor
+cubic is fitted over the small-signal span, which was chosen by that
+agreement (design notes, R3-4). At the crossings every row held, with the
+gain at the load nodes at 7.69 dB or more, the IF buffer's sink margin at
+0.22 V or more, and the stretch supply row missed only at ff with 1.62 V and
+125 C (4.82 mA), which the specification bounds at tt alone.
 
-`signoff/pending` lists no open item in this release.
+CI, `.ci/run` on a clean clone beside the checkout with an empty HOME and
+pinned to two cores (`taskset -c 0,1 bash .ci/run`), took 23.5 minutes
+of wall time and 45.6 CPU-minutes (user plus system) at commit da25e19,
+whose circuits, benches and settings this release holds unchanged. The CPU time of
+each run folder is tabled in `doc/design_notes.rst`.
+
+`signoff/pending` holds no row of either sign-off run. It lists, under keys
+of the project's own that signoff does not judge, the parts that are not
+built yet: the layouts, configurations and locked rows of jq_lo_input,
+jq_lo_driver, jq_bias, jq_ifbuf and the drawn top cell, and the I/Q pair.
 
 ## Layout
 
@@ -140,7 +148,13 @@ in two ABBA rows, mirrored, each unit over its own degeneration segment and
 with a dummy at each end. The bleed sources form two ABBA rows in one n-well.
 The quad's 32 units stand in two rows (ABCDABCD DCBADCBA over CDABCDAB
 BADCBADC), so that all four switch centroids coincide and each LO phase and
-each output see the same neighbours. The loads are interdigitated (dummy, P,
+each output see the same neighbours. In each row the drains run on the outer
+tracks and the outputs on the inner ones, with the outputs swapped between
+the rows and a vss track on each side of each row, so that each drain lies
+beside each output once; `tests/core_symmetry.test` reads the extraction of
+`make extract` and holds the four drain-output couplings within 0.5 fF of
+each other (11.08 to 11.23 fF) and the two outputs' LO couplings within
+0.3 fF (1.763 and 1.738 fF). The loads are interdigitated (dummy, P,
 N, N, P, dummy), and the filter capacitors sit symmetrically beside the quad.
 The LO lines leave at the top edge and never cross the RF or gate wiring, so
 no shield was needed. The extraction of the core's run finds no capacitance
