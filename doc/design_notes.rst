@@ -386,7 +386,12 @@ Planted bias slip
    and -12.1 dBm (ff_hot). ``signoff sim signoff/jarrah_quad.toml twotone
    --corner tt`` on the same copy gave -13.4 dBm at the IF pins, so the model
    follows the slip to within 1.4 dB. The fault is
-   ``tests/faults/gm_replica_full_unit.patch``, judged on the iip3 row.
+   ``tests/faults/gm_replica_full_unit.patch``, judged on the iip3 row. In
+   the faults check of the CI run of commit da25e19, with the repaired
+   buffer and the fit of R3-4, the model read -14.4 dBm (tt), -15.4
+   (ss_cold), -7.99 (ss_hot) and -11.7 dBm (ff_hot). The row fails on its
+   worst corner, so the fault is caught, although at ss_hot alone the
+   figure stays 0.01 dB above the limit.
 
 LO input impedance
    The LO port's small-signal admittance at 429.92 MHz, from an .ac run of
@@ -574,7 +579,9 @@ CPU time per run (R3-2)
    review used; each folder holds one single-threaded ngspice run at a
    time, so its span is close to its CPU time. The folders add up to
    2945 s, 8% over the measured CPU time, because two runs shared the two
-   cores with signoff's own work.
+   cores with signoff's own work. CI of commit d3f9a0c, which changes only
+   the records and the open items, took 21.9 minutes and 42.6 CPU-minutes
+   in the same way, with the same figures in both sign-off runs.
 
    =============================== =========== ===================================
    Run                             Corner      Seconds

@@ -254,7 +254,7 @@ bench or part does not exist yet, and such an item stands in
      - the comparison and the CPU table in the design notes; one CI run
        pinned to two cores
      - Met. CI pinned to two cores on a clean clone with an empty HOME took
-       23.5 minutes and 45.6 CPU-minutes (aim 50). Design
+       21.9 minutes and 42.6 CPU-minutes at commit d3f9a0c (aim 50). Design
        notes, "Simulator settings and run lengths (R3-2)" and "CPU time per
        run".
    * - R3-3

@@ -101,7 +101,7 @@ planted faults of the sign-off run and the layout fault of the core's run
 are caught. One of them, `tests/faults/gm_replica_full_unit.patch`, draws
 the Gm replica as a whole unit in place of half of one; the switches are
 then left with a quarter of their rest current and clip on small signals,
-and the model's IIP3 falls to -14.4 dBm at tt and -15.4 dBm at ss_cold at tt.
+and the model's IIP3 falls to -14.4 dBm at tt and -15.4 dBm at ss_cold.
 
 The noise bench also prints the design margins of the plan. The conducting
 switch keeps V_DS - V_DSAT - 0.1 V of at least 0.055 V, and the Gm device
@@ -126,10 +126,12 @@ gain at the load nodes at 7.69 dB or more, the IF buffer's sink margin at
 125 C (4.82 mA), which the specification bounds at tt alone.
 
 CI, `.ci/run` on a clean clone beside the checkout with an empty HOME and
-pinned to two cores (`taskset -c 0,1 bash .ci/run`), took 23.5 minutes
-of wall time and 45.6 CPU-minutes (user plus system) at commit da25e19,
-whose circuits, benches and settings this release holds unchanged. The CPU time of
-each run folder is tabled in `doc/design_notes.rst`.
+pinned to two cores (`taskset -c 0,1 bash .ci/run`), was green in 21.9
+minutes of wall time and took 42.6 CPU-minutes (user plus system) at commit
+d3f9a0c; the figures above are those of that run. Its circuits, benches and
+settings are those of this release. The CPU time of each run folder, from
+the CI run of commit da25e19 with the same benches, is tabled in
+`doc/design_notes.rst`.
 
 `signoff/pending` holds no row of either sign-off run. It lists, under keys
 of the project's own that signoff does not judge, the parts that are not
