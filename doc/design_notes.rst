@@ -301,7 +301,10 @@ Model
 
 The figures below come from ``signoff sim signoff/jarrah_quad.toml linearity``
 and ``model`` at each corner on the extracted core, the runs that the
-sign-off run repeats.
+sign-off run repeats. Where a paragraph gives no other run, the figures of
+this release are those of the sign-off run in the CI run of commit d3f9a0c,
+which gave the same linearity and model figures as ``signoff sim ... -j 1``
+at each corner on commit da25e19.
 
 Transconductor fit through the clip
    The first fit took a3/a1 from a vgm sweep of 0.3 V each side of the
