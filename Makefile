@@ -2,6 +2,7 @@ CONFIG := signoff/jarrah_quad.toml
 CORE_CONFIG := signoff/jq_core.toml
 CORNER ?= tt
 GENERATED := jq_gm jq_quad jq_load jq_core jq_bias
+DRAWN := jq_core
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 CORNERS := tt ss_cold ss_hot ff_hot
@@ -11,7 +12,7 @@ CROSSING_CORNERS := ss_hot_high ff_hot_low_vdd ff_cold_high ss_cold_low
 CROSSING_BENCHES := conversion startup limiter_loop sleep wakeup
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),$(corner)/$(bench)))
 
-.PHONY: all build model layout extract picture sim interferer twotone $(TWOTONE_RUNS) crossings plots test check pending clean FORCE
+.PHONY: all build model layout $(DRAWN:%=layout-%) extract picture sim interferer twotone $(TWOTONE_RUNS) crossings plots test check pending clean FORCE
 
 all: build layout
 
@@ -25,12 +26,14 @@ model:
 	mkdir -p build/model
 	openvaf model/jq_mixer.va -o build/model/jq_mixer.osdi
 
+layout: $(DRAWN:%=layout-%)
+
 # magic exits 0 even when the script stops, so the gds is removed first and must be there after
-layout:
+$(DRAWN:%=layout-%): layout-%:
 	mkdir -p build/layout
-	rm -f build/layout/jq_core.gds
-	$(MAGIC) layout/jq_core.tcl > build/layout/magic.log 2>&1
-	test -s build/layout/jq_core.gds || { tail -20 build/layout/magic.log; exit 1; }
+	rm -f build/layout/$*.gds
+	$(MAGIC) layout/$*.tcl > build/layout/$*.log 2>&1
+	test -s build/layout/$*.gds || { tail -20 build/layout/$*.log; exit 1; }
 
 # capacitance-only extraction of the drawn core, read by tests/core_symmetry.test
 extract: layout

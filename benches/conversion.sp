@@ -1,9 +1,9 @@
 jarrah_quad conversion gain, rf at -40 dBm available
 .include fixture.spice
 
-* the blocks around jq_core, for the drawn core's own run; the whole-macro
+* schematics of the blocks, for a run that does not list them as cells. A
 * run supplies its listed cells itself, and ngspice then ignores the second,
-* identical copies of jq_lo_driver's inner chain and keeper with a warning
+* identical copies of their inner subcircuits with a warning
 .include ../cells/jq_lo_input.spice
 .include ../cells/jq_lo_driver.spice
 .include ../cells/jq_bias.spice

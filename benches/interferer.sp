@@ -1,5 +1,9 @@
 jarrah_quad switch feed under two -25 dBm interferers
 .include fixture.spice
+.include ../cells/jq_lo_input.spice
+.include ../cells/jq_lo_driver.spice
+.include ../cells/jq_bias.spice
+.include ../cells/jq_ifbuf.spice
 .include ../cells/jarrah_quad.spice
 
 * two tones of -25 dBm available each, 1 MHz apart, phased so that their

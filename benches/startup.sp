@@ -1,5 +1,9 @@
 jarrah_quad bias start-up from the pd-high operating point
 .include fixture.spice
+.include ../cells/jq_lo_input.spice
+.include ../cells/jq_lo_driver.spice
+.include ../cells/jq_bias.spice
+.include ../cells/jq_ifbuf.spice
 .include ../cells/jarrah_quad.spice
 
 * pd holds the loop in its zero-current state at the operating point and

@@ -1,5 +1,9 @@
 jarrah_quad two-tone intermodulation, two tones of -25 dBm available 1 MHz apart
 .include fixture.spice
+.include ../cells/jq_lo_input.spice
+.include ../cells/jq_lo_driver.spice
+.include ../cells/jq_bias.spice
+.include ../cells/jq_ifbuf.spice
 .include ../cells/jarrah_quad.spice
 
 vdd vdd 0 {vdd}

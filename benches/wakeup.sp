@@ -1,5 +1,9 @@
 jarrah_quad wake-up, pd falling at 0.2 us
 .include fixture.spice
+.include ../cells/jq_lo_input.spice
+.include ../cells/jq_lo_driver.spice
+.include ../cells/jq_bias.spice
+.include ../cells/jq_ifbuf.spice
 .include ../cells/jarrah_quad.spice
 
 * pd falls at 0.2 us with a 1 ns edge, from the pd-high operating point; the
