@@ -219,9 +219,8 @@ lappend lines [mos xpd_nb nbias pd vss vss nfet_01v8 1.0 0.15]
 lappend lines [mos xpd_vb vbleed pdb vdd vdd pfet_01v8 1.0 0.15]
 lappend lines {}
 
-lappend lines {* nbias}
+lappend lines {* nbias, into the diode among the buffer sinks}
 lappend lines [mos xmp_nb nbias pb vdd vdd pfet_01v8 16.3 $pu_l "1.63 mirror units for 25 uA at tt"]
-lappend lines [mos xmn_nb nbias nbias vss vss nfet_01v8 20.0 1.0 "buffer sink unit at 25 uA, wide for a low v_dsat"]
 lappend lines {}
 
 lappend lines {* gm replica}
