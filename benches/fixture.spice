@@ -8,10 +8,10 @@ rsrc_p src_p rf_p 100
 rsrc_n src_n rf_n 100
 .ends jq_rf_source
 
-* lo source, 0.4 Vpp differential sine through 50 ohm a side
-.subckt jq_lo_source lo_p lo_n vss amp=0.2 freq=429.92meg
-vlo_p lsrc_p vss dc 0 sin(0 {amp/2} {freq} 0 0 0)
-vlo_n lsrc_n vss dc 0 sin(0 {-amp/2} {freq} 0 0 0)
+* lo source, 0.4 Vpp differential sine through 50 ohm a side, from delay on
+.subckt jq_lo_source lo_p lo_n vss amp=0.2 freq=429.92meg delay=0
+vlo_p lsrc_p vss dc 0 sin(0 {amp/2} {freq} {delay} 0 0)
+vlo_n lsrc_n vss dc 0 sin(0 {-amp/2} {freq} {delay} 0 0)
 rlo_p lsrc_p lo_p 50
 rlo_n lsrc_n lo_n 50
 .ends jq_lo_source

@@ -17,36 +17,26 @@ proc fail {text} {
     exit 1
 }
 
-# the cells of the run without the drawn jq_core, whose schematic takes its
-# place, because the estimator sorts the noise by the schematic's instance names
+# every block as its schematic, because the estimator sorts the noise by the
+# schematic's instance names. The run's netlist must still hold the drawn
+# jq_core, whose extracted wiring is added below
 proc schematic_cells {} {
     global folder netlist root
     set channel [open $netlist]
     set text [read $channel]
     close $channel
-    set kept {}
-    set inside 0
-    set dropped 0
+    set found 0
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt" && [lindex $words 1] eq "jq_core"} {
-            set inside 1
-            incr dropped
-            continue
+        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq "jq_core"} {
+            incr found
         }
-        if {$inside} {
-            if {$first eq ".ends"} {
-                set inside 0
-            }
-            continue
-        }
-        lappend kept $line
     }
-    if {$dropped != 1} {
-        fail "the run's netlist holds $dropped definitions of jq_core"
+    if {$found != 1} {
+        fail "the run's netlist holds $found definitions of jq_core"
     }
-    foreach cell {jq_core jq_gm jq_quad jq_load} {
+    set kept {}
+    foreach cell {jq_core jq_gm jq_quad jq_load jq_lo_input jq_lo_driver jq_bias jq_ifbuf} {
         lappend kept ".include \"[file join $root cells $cell.spice]\""
     }
     set cells [file join $folder schematic_cells.spice]
