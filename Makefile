@@ -12,7 +12,7 @@ CROSSING_CORNERS := ss_hot_high ff_hot_low_vdd ff_cold_high ss_cold_low
 CROSSING_BENCHES := conversion startup limiter_loop sleep wakeup
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),$(corner)/$(bench)))
 
-.PHONY: all build model layout $(DRAWN:%=layout-%) extract picture sim interferer twotone $(TWOTONE_RUNS) crossings plots test check pending clean FORCE
+.PHONY: all build model layout $(DRAWN:%=layout-%) extract picture sim interferer twotone $(TWOTONE_RUNS) crossings crossing-linearity plots test check pending clean FORCE
 
 all: build layout
 
@@ -76,8 +76,17 @@ crossings: $(CROSSING_RUNS:%=build/crossings/%.log)
 	done; \
 	exit $$status
 
+# the model against the transistors' two-tone run at the crossings, which
+# played no part in choosing the model's fit span; no summary judges them
+CROSSING_LINEARITY := $(foreach corner,$(CROSSING_CORNERS),$(corner)/twotone $(corner)/linearity)
+
+crossing-linearity: $(CROSSING_LINEARITY:%=build/crossings/%.log)
+	@for run in $(CROSSING_LINEARITY); do \
+		grep -h "^$$(basename $$run) " build/crossings/$$run.log || echo "$$run failed, see build/crossings/$$run.log"; \
+	done
+
 # the log sits beside the run folder, because --out empties the folder first
-build/crossings/%.log: FORCE layout
+build/crossings/%.log: FORCE model layout
 	mkdir -p $(@D)
 	signoff sim $(CROSSING_CONFIG) $(*F) --corner $(*D) -j 1 --out build/crossings/$* > $@ 2>&1; echo "signoff sim exit $$?" >> $@
 
