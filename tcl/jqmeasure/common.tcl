@@ -3,7 +3,7 @@ namespace eval ::jqmeasure {
         device_densities classify check_resistors check_calibration \
         noise_factor noise_figure switch_pair crossing_slope tone wake_time \
         wiring_capacitors net_coupling coupling_spread simulate odd_fit pair_cubic unclipped_span intercept port_admittance model_parameters percentile period_samples \
-        compression_point flat_range
+        compression_point flat_range net_capacitance top_wiring
 
     variable boltzmann 1.380649e-23
     variable reference_kelvin 290.0

@@ -171,3 +171,38 @@ proc ::jqmeasure::coupling_spread {file cell pairs} {
     set spread [expr {[lindex $couplings $highest] - [lindex $couplings $lowest]}]
     return [dict create couplings $couplings highest $highest lowest $lowest spread $spread]
 }
+
+# every capacitance from one net to the others in one subcircuit of an extraction
+proc ::jqmeasure::net_capacitance {file cell net} {
+    set elements [capacitors net_capacitance $file $cell]
+    set total 0.0
+    set found 0
+    foreach element $elements {
+        lassign $element node1 node2 farads
+        if {($node1 eq $net) != ($node2 eq $net)} {
+            set total [expr {$total + $farads}]
+            incr found
+        }
+    }
+    if {!$found} {
+        return -code error "net_capacitance: no capacitance on $net in $cell"
+    }
+    return $total
+}
+
+# wiring of a net of the top cell: its capacitance in the top cell's flat
+# extraction less that of the block ports on it, each {file cell port} from
+# the block's own extraction
+proc ::jqmeasure::top_wiring {file cell net ports} {
+    set total [net_capacitance $file $cell $net]
+    foreach port $ports {
+        if {[llength $port] != 3} {
+            return -code error "top_wiring: \"$port\" is not {file cell port}"
+        }
+        set total [expr {$total - [net_capacitance {*}$port]}]
+    }
+    if {$total < 0} {
+        return -code error [format "top_wiring: the block ports on %s hold %.4g F more than the top cell" $net [expr {-$total}]]
+    }
+    return $total
+}
