@@ -105,3 +105,16 @@ proc mim {cell side x y {flip 0}} {
         place $cell [expr {$x + 0.73}] $y
     }
 }
+
+# writes the cell's gds; the top cell's script sources every block script
+# into one session, so that the kit's generated device names never clash,
+# and sets top_session to keep magic running
+proc finish {cell} {
+    load $cell
+    select top cell
+    file mkdir build/layout
+    gds write build/layout/$cell.gds
+    if {![info exists ::top_session]} {
+        quit -noprompt
+    }
+}

@@ -436,6 +436,4 @@ foreach sign {-1 1} side {p n} {
 # write
 select top cell
 puts [format "jq_core size %.2f x %.2f um" [expr {2 * $half_width}] $top]
-file mkdir build/layout
-gds write build/layout/jq_core.gds
-quit -noprompt
+finish jq_core
