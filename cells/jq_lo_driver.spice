@@ -24,9 +24,6 @@ xrb5 b4 gate vss sky130_fd_pr__res_high_po w=1.41 l=40
 * holds the quad gate at vss under pd, so that it cannot be pulled below vss
 * when vlo_dc falls faster than the gate node settles
 xgclamp gate pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire estimate, route to the quad gates
-cwire gate vss 10f
 .ends
 
 * tri-state inverter, half the strength of the third stage

@@ -105,3 +105,14 @@ proc mim {cell side x y {flip 0}} {
         place $cell [expr {$x + 0.73}] $y
     }
 }
+
+# bounds of one layer of a generator cell, in um from its origin
+proc layer_bounds {cell layer} {
+    load $cell
+    select top cell
+    select clear
+    select area $layer
+    set bounds [select bbox]
+    select clear
+    lmap value $bounds {magic::i2u $value}
+}
