@@ -1,4 +1,5 @@
-# unit sizes; each schematic device is drawn as parallel one-finger units
+# unit sizes. Every device is drawn as one-finger units in parallel, because
+# the generator puts the gate contacts of a multi-finger device on both sides
 set p4_w 3.5
 set p4_units 8
 set p3_w 4.5
