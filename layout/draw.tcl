@@ -118,3 +118,14 @@ proc finish {cell} {
         quit -noprompt
     }
 }
+
+# bounds of one layer of a generator cell, in um from its origin
+proc layer_bounds {cell layer} {
+    load $cell
+    select top cell
+    select clear
+    select area $layer
+    set bounds [select bbox]
+    select clear
+    lmap value $bounds {magic::i2u $value}
+}
