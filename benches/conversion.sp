@@ -20,31 +20,44 @@ xload if_p if_n jq_if_load
 
 .tran 50p 1u 0 50p
 .save v(if_p) v(if_n) v(xdut.out_p) v(xdut.out_n) i(vdd)
+* one sink unit a side, by its name in the schematic. Where jq_ifbuf is
+* extracted, its devices are renumbered and these vectors stay empty
 .save @m.xdut.xbuf.xsink_p1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbuf.xsink_n1.msky130_fd_pr__nfet_01v8[vdsat]
 
 * the window holds exactly two if periods, and 0.5 us of lo is nearly whole too
 .control
 set num_threads=1
+
+* the sink margin below is printed only where jq_ifbuf is its schematic (the
+* core's run, and signoff sim --schematic). Any expression on an empty vector
+* is an error, so an operating point first counts the probes' points in list
+* variables, which take an empty vector without one
+op
+set sink_points_p = ( $&@m.xdut.xbuf.xsink_p1.msky130_fd_pr__nfet_01v8[vdsat] )
+set sink_points_n = ( $&@m.xdut.xbuf.xsink_n1.msky130_fd_pr__nfet_01v8[vdsat] )
 run
 
 * sink margin, v_ds - v_dsat of one unit a side over the gain window, with
-* the sink sources on ground. An @m quantity that was not saved reads as one
-* value from the last time point, so a margin is made only from a saved
-* vector as long as time
-let late = time ge 0.5u
-let vdsat_p = @m.xdut.xbuf.xsink_p1.msky130_fd_pr__nfet_01v8[vdsat]
-let vdsat_n = @m.xdut.xbuf.xsink_n1.msky130_fd_pr__nfet_01v8[vdsat]
-if length(vdsat_p) eq length(time)
-  let margin_p = vecmin(v(if_p) - vdsat_p + 10 * (1 - late))
-end
-if length(vdsat_n) eq length(time)
-  let margin_n = vecmin(v(if_n) - vdsat_n + 10 * (1 - late))
-end
-let sink_margin_v = (margin_p + margin_n - abs(margin_p - margin_n)) / 2
+* the sink sources on ground
+if $#sink_points_p * $#sink_points_n gt 0
+  * an @m quantity that was not saved reads as one value from the last time
+  * point, so a margin is made only from a saved vector as long as time
+  let late = time ge 0.5u
+  let vdsat_p = @m.xdut.xbuf.xsink_p1.msky130_fd_pr__nfet_01v8[vdsat]
+  let vdsat_n = @m.xdut.xbuf.xsink_n1.msky130_fd_pr__nfet_01v8[vdsat]
+  if length(vdsat_p) eq length(time)
+    let margin_p = vecmin(v(if_p) - vdsat_p + 10 * (1 - late))
+  end
+  if length(vdsat_n) eq length(time)
+    let margin_n = vecmin(v(if_n) - vdsat_n + 10 * (1 - late))
+  end
+  let sink_margin_v = (margin_p + margin_n - abs(margin_p - margin_n)) / 2
 
-* printed before linearize makes a new plot without it. print, unlike
-* echo, writes nothing for a vector that was never made
-print sink_margin_v
+  * printed before linearize makes a new plot without it. print, unlike
+  * echo, writes nothing for a vector that was never made
+  print sink_margin_v
+end
+unset sink_points_p sink_points_n
 
 linearize v(if_p) v(if_n) v(xdut.out_p) v(xdut.out_n) i(vdd)
 let start = 0.5u
