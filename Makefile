@@ -12,7 +12,7 @@ CROSSING_CORNERS := ss_hot_high ff_hot_low_vdd ff_cold_high ss_cold_low
 CROSSING_BENCHES := conversion startup limiter_loop sleep wakeup
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),$(corner)/$(bench)))
 
-.PHONY: all build model layout $(DRAWN:%=layout-%) extract picture sim interferer twotone $(TWOTONE_RUNS) crossings crossing-linearity plots test check pending clean FORCE
+.PHONY: all build model layout $(DRAWN:%=layout-%) layout-jarrah_quad extract picture sim interferer twotone $(TWOTONE_RUNS) crossings crossing-linearity plots test check pending clean FORCE
 
 all: build layout
 
@@ -26,14 +26,19 @@ model:
 	mkdir -p build/model
 	openvaf model/jq_mixer.va -o build/model/jq_mixer.osdi
 
-layout: $(DRAWN:%=layout-%)
+layout: $(DRAWN:%=layout-%) layout-jarrah_quad build/lvs/jarrah_quad.spice
 
 # magic exits 0 even when the script stops, so the gds is removed first and must be there after
-$(DRAWN:%=layout-%): layout-%:
+$(DRAWN:%=layout-%) layout-jarrah_quad: layout-%:
 	mkdir -p build/layout
 	rm -f build/layout/$*.gds
 	$(MAGIC) layout/$*.tcl > build/layout/$*.log 2>&1
 	test -s build/layout/$*.gds || { tail -20 build/layout/$*.log; exit 1; }
+
+# the top level for LVS, without the wire capacitance that its layout holds
+build/lvs/jarrah_quad.spice: cells/jarrah_quad.spice
+	mkdir -p $(@D)
+	{ echo "* written by make from cells/jarrah_quad.spice without its wire capacitance, for LVS"; grep -v '^cw_' $<; } > $@
 
 # capacitance-only extraction of the drawn core, read by tests/core_symmetry.test
 extract: layout

@@ -106,17 +106,19 @@ proc mim {cell side x y {flip 0}} {
     }
 }
 
-# writes the cell's gds; the top cell's script sources every block script
-# into one session, so that the kit's generated device names never clash,
-# and sets top_session to keep magic running
+# writes the block's gds and quits. The top cell's script sources every
+# block script into one session, so that the kit's generated device names
+# never clash, and sets top_session, which keeps magic running and leaves
+# the block's own gds to its own script
 proc finish {cell} {
+    if {[info exists ::top_session]} {
+        return
+    }
     load $cell
     select top cell
     file mkdir build/layout
     gds write build/layout/$cell.gds
-    if {![info exists ::top_session]} {
-        quit -noprompt
-    }
+    quit -noprompt
 }
 
 # bounds of one layer of a generator cell, in um from its origin
