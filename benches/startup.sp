@@ -16,45 +16,24 @@ xlo lo_p lo_n 0 jq_lo_source amp=0.2 freq=429.92meg
 xdut vdd 0 pd rf_p rf_n lo_p lo_n if_p if_n jarrah_quad
 xload if_p if_n jq_if_load
 
-.save @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xsu_inj.msky130_fd_pr__nfet_01v8[id]
+.save v(xdut.xbias.ns) v(xdut.xbias.kick)
 
-* bias current: the beta multiplier's diode-connected mirror unit; the
-* steady value is the mean over the last 0.2 us of a second, 0.3 us run with pd low
-* throughout, which starts from the powered operating point
+* the bias current is read as the drop across the beta multiplier's resistor
+* string (ns to vss), which names survive extraction, and the injector's state
+* as its gate (kick). Each run goes to a table for benches/startup_post.tcl;
+* the second, 0.3 us run starts from the powered operating point. The start
+* run ends 1.1 us after pd falls, past the 1 us limit, so a loop that never
+* settles reads above it.
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 tran 1n 1.2u 0 200p
-linearize @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xsu_inj.msky130_fd_pr__nfet_01v8[id]
-set startplot = $curplot
-let start_bias = @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[id]
-let injector = @m.xdut.xbias.xsu_inj.msky130_fd_pr__nfet_01v8[id]
-let injector_ua = 1e6 * injector[length(injector) - 1]
-let held_ua = 1e6 * start_bias[0]
+linearize v(xdut.xbias.ns) v(xdut.xbias.kick)
+wrdata start.txt v(xdut.xbias.ns) v(xdut.xbias.kick)
 alter @vpd[pulse] = [ 0 0 0.1u 1n 1n 10u 20u ]
 tran 1n 0.3u 0 200p
-linearize @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[id]
-let steady_bias = @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[id]
-let first = length(steady_bias) - 201
-let steady = mean(steady_bias[first,length(steady_bias) - 1])
-let steady_ua = 1e6 * steady
-set steady_value = "$&steady"
-echo "bias_steady_ua = $&steady_ua"
-setplot $startplot
-* the last 1 ns sample outside 5% of the steady current, counted from the end
-let error = abs(start_bias / $steady_value - 1)
-let k = length(error) - 1
-while k >= 0
-  if error[k] > 0.05
-    break
-  end
-  let k = k - 1
-end
-if k < 0
-  let k = 0
-end
-let start_us = 1e6 * (time[k] - 0.1u)
-echo "start_us = $&start_us"
-echo "bias_held_ua = $&held_ua"
-echo "startup_device_ua = $&injector_ua"
+linearize v(xdut.xbias.ns) v(xdut.xbias.kick)
+wrdata steady.txt v(xdut.xbias.ns) v(xdut.xbias.kick)
 .endc
 .end

@@ -188,4 +188,95 @@ test wake-fail-3 {a run shorter than one IF period after pd fails} -body {
     jqmeasure::wake_time {*}[wake_wave 0.1e-6 1.5e-6] 4e6 1.3e-6 1.0
 } -returnCodes error -match glob -result {wake_time: the run 0.0 to 1.5e-6 s holds no whole IF period after 1.3e-6 s}
 
+# start-up settling, 1 ns samples from 0 to 1.2 us with the start at 0.1 us
+proc settle_wave {shape tau {start 0.1e-6} {stop 1.2e-6}} {
+    set times {}
+    set values {}
+    for {set k 0} {$k * 1e-9 <= $stop + 1e-15} {incr k} {
+        set t [expr {$k * 1e-9}]
+        lappend times $t
+        set age [expr {$t - $start}]
+        if {$age < 0} {
+            lappend values [expr {$shape eq "overshoot" ? 1.3 : 0.0}]
+        } elseif {$shape eq "rise"} {
+            lappend values [expr {0.07 * (1.0 - exp(-$age / $tau))}]
+        } else {
+            lappend values [expr {0.07 * (1.0 + 0.3 * exp(-$age / $tau))}]
+        }
+    }
+    list $times $values
+}
+
+test settle-1 {a rise of 50 ns time constant enters 5% after ln 20 time constants} -body {
+    lassign [settle_wave rise 50e-9] times values
+    set result [jqmeasure::settle_time $times $values 0.1e-6 0.07]
+    list [close_to [dict get $result settle_time] [expr {50e-9 * log(20.0)}] 2e-3] [dict get $result settled]
+} -result {1 1}
+
+test settle-2 {an overshoot settles from above, after ln 6 time constants} -body {
+    lassign [settle_wave overshoot 100e-9] times values
+    set result [jqmeasure::settle_time $times $values 0.1e-6 0.07]
+    close_to [dict get $result settle_time] [expr {100e-9 * log(6.0)}] 2e-3
+} -result 1
+
+test settle-3 {a later start moves the time with it} -body {
+    lassign [settle_wave rise 50e-9 0.3e-6] times values
+    set result [jqmeasure::settle_time $times $values 0.3e-6 0.07]
+    close_to [dict get $result settle_time] [expr {50e-9 * log(20.0)}] 2e-3
+} -result 1
+
+test settle-4 {a run that ends outside the band is given its whole length after the start} -body {
+    lassign [settle_wave rise 50e-9] times values
+    set result [jqmeasure::settle_time $times $values 0.1e-6 0.14]
+    list [close_to [dict get $result settle_time] 1.1e-6 1e-9] [dict get $result settled]
+} -result {1 0}
+
+test settle-5 {a wider band gives the shorter time} -body {
+    lassign [settle_wave rise 50e-9] times values
+    set result [jqmeasure::settle_time $times $values 0.1e-6 0.07 -band 0.1]
+    close_to [dict get $result settle_time] [expr {50e-9 * log(10.0)}] 2e-3
+} -result 1
+
+test settle-fail-1 {a waveform inside the band from its first sample shows no start} -body {
+    jqmeasure::settle_time {0 1e-9 2e-9} {0.07 0.0701 0.07} 0.0 0.07
+} -returnCodes error -result {settle_time: the waveform lies within 0.05 of the reference from its first sample, so it shows no start}
+
+test settle-fail-2 {a reference of zero fails} -body {
+    lassign [settle_wave rise 50e-9] times values
+    jqmeasure::settle_time $times $values 0.1e-6 0.0
+} -returnCodes error -result {settle_time: reference must be positive, got 0.0}
+
+test settle-fail-3 {a value that is not a number fails} -body {
+    jqmeasure::settle_time {0 1e-9 2e-9} {0.0 nan 0.07} 0.0 0.07
+} -returnCodes error -result {settle_time: value 1 is not a finite number: "nan"}
+
+test settle-fail-4 {a waveform that settles before the start fails} -body {
+    lassign [settle_wave rise 50e-9] times values
+    jqmeasure::settle_time $times $values 0.5e-6 0.07
+} -returnCodes error -match glob -result {settle_time: the waveform is within 0.05 of the reference from * s, before the start at 5e-7 s}
+
+test settle-fail-5 {a start outside the run fails} -body {
+    lassign [settle_wave rise 50e-9] times values
+    jqmeasure::settle_time $times $values 2e-6 0.07
+} -returnCodes error -match glob -result {settle_time: the start 2e-6 s is outside the waveform 0.0 to 1.2*e-6 s}
+
+test mean-1 {the mean of a ramp over a window between samples is its middle value} -body {
+    set result [jqmeasure::window_mean {0 1e-9 2e-9 3e-9 4e-9} {0 1 2 3 4} 0.5e-9 3.5e-9]
+    close_to $result 2.0 1e-12
+} -result 1
+
+test mean-2 {a sine over whole periods leaves its offset} -body {
+    set times [uneven_times 1e-6 2e-9]
+    set values [lmap t $times {expr {0.07 + 0.01 * sin(2.0 * $pi * 10e6 * $t)}}]
+    close_to [jqmeasure::window_mean $times $values 0.3e-6 0.8e-6] 0.07 1e-3
+} -result 1
+
+test mean-fail-1 {a window beyond the waveform fails} -body {
+    jqmeasure::window_mean {0 1e-9 2e-9} {0 1 2} 1e-9 3e-9
+} -returnCodes error -result {window_mean: the window 1e-9 to 3e-9 s is outside the waveform 0 to 2e-9 s}
+
+test mean-fail-2 {an empty window fails} -body {
+    jqmeasure::window_mean {0 1e-9 2e-9} {0 1 2} 1e-9 1e-9
+} -returnCodes error -result {window_mean: the window 1e-9 to 1e-9 is empty}
+
 cleanupTests

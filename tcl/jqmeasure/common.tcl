@@ -1,7 +1,7 @@
 namespace eval ::jqmeasure {
     namespace export read_raw write_raw read_table plot_vector \
         device_densities classify check_resistors check_calibration \
-        noise_factor noise_figure switch_pair crossing_slope tone wake_time \
+        noise_factor noise_figure switch_pair crossing_slope tone wake_time window_mean settle_time \
         wiring_capacitors net_coupling coupling_spread simulate odd_fit pair_cubic unclipped_span intercept port_admittance model_parameters percentile period_samples
 
     variable boltzmann 1.380649e-23

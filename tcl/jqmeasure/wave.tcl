@@ -358,3 +358,78 @@ proc ::jqmeasure::wake_time {times values frequency pd_time reference args} {
         settled_start [dict get $window start] settled_end [dict get $window end] \
         final_error_db $last_error windows $windows]
 }
+
+# mean of the piecewise-linear waveform over a window inside the record
+proc ::jqmeasure::window_mean {times values start stop} {
+    require_samples window_mean $times $values 2
+    set start [require_number window_mean start $start]
+    set stop [require_number window_mean stop $stop]
+    if {$stop <= $start} {
+        return -code error "window_mean: the window $start to $stop is empty"
+    }
+    set tolerance [expr {1e-9 * ($stop - $start)}]
+    if {$start < [lindex $times 0] - $tolerance || $stop > [lindex $times end] + $tolerance} {
+        return -code error "window_mean: the window $start to $stop s is outside the waveform [lindex $times 0] to [lindex $times end] s"
+    }
+    set start [expr {max($start, [lindex $times 0])}]
+    set stop [expr {min($stop, [lindex $times end])}]
+    set points [list [list $start [interpolate $times $values $start]]]
+    foreach time $times value $values {
+        if {$time > $start && $time < $stop} {
+            lappend points [list $time $value]
+        }
+    }
+    lappend points [list $stop [interpolate $times $values $stop]]
+    set sum 0.0
+    foreach first [lrange $points 0 end-1] second [lrange $points 1 end] {
+        lassign $first t0 v0
+        lassign $second t1 v1
+        set sum [expr {$sum + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+    }
+    return [expr {$sum / ($stop - $start)}]
+}
+
+proc ::jqmeasure::settle_time {times values start reference args} {
+    set options [parse_options settle_time $args {band 0.05} {}]
+    require_samples settle_time $times $values 2
+    set start [require_number settle_time start $start]
+    set reference [require_positive settle_time reference $reference]
+    set band [require_positive settle_time band [dict get $options band]]
+    if {$band >= 1.0} {
+        return -code error "settle_time: band must be below 1, got $band"
+    }
+    set end [lindex $times end]
+    if {$start < [lindex $times 0] || $start >= $end} {
+        return -code error "settle_time: the start $start s is outside the waveform [lindex $times 0] to $end s"
+    }
+
+    # the last sample outside the band, counted from the end
+    set errors [lmap value $values {expr {abs($value / $reference - 1.0)}}]
+    set last -1
+    for {set k [expr {[llength $errors] - 1}]} {$k >= 0} {incr k -1} {
+        if {[lindex $errors $k] > $band} {
+            set last $k
+            break
+        }
+    }
+    if {$last < 0} {
+        return -code error "settle_time: the waveform lies within $band of the reference from its first sample, so it shows no start"
+    }
+    set final [lindex $errors end]
+
+    # a waveform that ends outside the band is given the whole run after the start
+    if {$last == [llength $errors] - 1} {
+        return [dict create settle_time [expr {$end - $start}] settled 0 final_error $final]
+    }
+
+    # the band edge between that sample and the next
+    set t0 [lindex $times $last]
+    set t1 [lindex $times $last+1]
+    set e0 [lindex $errors $last]
+    set e1 [lindex $errors $last+1]
+    set time [expr {$t0 + ($e0 - $band) / ($e0 - $e1) * ($t1 - $t0)}]
+    if {$time < $start} {
+        return -code error "settle_time: the waveform is within $band of the reference from $time s, before the start at $start s"
+    }
+    return [dict create settle_time [expr {$time - $start}] settled 1 final_error $final]
+}

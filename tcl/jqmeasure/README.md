@@ -70,12 +70,16 @@ The default rules put `r*src*` in the source group, `*.xgm.*` and `*.xbias.*` in
 | `crossing_slope times values start stop` | `slope` (smallest magnitude), `slopes`, `signed` and `times` of the zero crossings in the window |
 | `tone times values frequency start stop` | `amplitude` (peak), `phase` (radians, of a cosine referred to t = 0) and `periods` |
 | `wake_time times values frequency pd_time reference ?-step s? ?-band_db 1? ?-final_db 0.2?` | `wake_time`, `settled_start`, `settled_end`, `final_error_db` and `windows` |
+| `window_mean times values start stop` | mean of the waveform over the window |
+| `settle_time times values start reference ?-band 0.05?` | `settle_time`, `settled` and `final_error` |
 
 `switch_pair` takes the steering ratio (i1 - i2)/(i1 + i2), finds where it reaches 0.8 on each side of zero by interpolation, and returns the larger magnitude as V_x. kappa is V_x times the ratio's slope at zero, from a cubic fit to the nearest seven points. A tanh pair gives kappa = atanh(0.8) = 1.0986.
 
 `crossing_slope` fits a cubic through the two samples on each side of a crossing. `tone` integrates the piecewise-linear waveform exactly against the tone, so uneven time steps need no resampling. The window must hold a whole number of periods within 1% of a period, and no time step may exceed a twentieth of the period.
 
 `wake_time` measures the IF amplitude over one-period windows from `pd_time`, stepped by a quarter period unless `-step` is given, with one more window that ends at the end of the run. The wake time is the end of the first window after which every window stays within 1 dB of the reference, less `pd_time`. The reference must come from a run that starts at the powered-up operating point. No figure is given unless the last window is within 0.2 dB of the reference. Because each window is one IF period long, the figure lags the instant at which the envelope enters the band by up to about one period and one step.
+
+`window_mean` integrates the piecewise-linear waveform, with both ends interpolated. `settle_time` finds the last sample whose relative error from the reference exceeds the band and interpolates the band edge between it and the next sample; the settling time is that instant less `start`. A waveform that ends outside the band gets the whole run after `start`, with `settled` 0. A waveform that lies inside the band from its first sample, or enters it before `start`, fails.
 
 ## Extracted wiring
 
