@@ -377,12 +377,11 @@ pin vss m1 0 0 1 $main_rail
 pin vdd m1 0 $vdd_rail 1 [expr {$vdd_rail + $main_rail}]
 
 # holds and start-up, right of the rows
-
 set pd_y [expr {$mid_bottom + 2.0}]
 set kick_y [expr {$mid_bottom + 2.9}]
 set pd_x 25.5
 
-# name cell w l drain net, gate net
+# name, x, cell, w, l, drain net and gate net
 set right_devices {
     hold_nd 27.5 hold_n 1.0 0.15 nd pd
     hold_vgm 29.0 hold_n 1.0 0.15 vgm pd
@@ -451,8 +450,6 @@ foreach x {2.2 20.8} {
 area nwell 1.75 [expr {$b_bottom - 0.6}] 21.2 $height
 area nwell 2.2 [expr {$top_bottom - 1.1}] $width $height
 
-# bias lines between the rows
-
 # pb: beta multiplier drains up to the mirror gates
 set pb_x 8.5
 cut 2 $pb_x $pb_a_y
@@ -502,10 +499,9 @@ pin vbleed m2 0 [expr {$vbleed_y - 0.2}] 1 [expr {$vbleed_y + 0.2}]
 # pdb: inverter to the pfet holds
 mtrack [lindex $b_xs 10] [drain_x 33.5 0.15] $pdb_y
 
-# decoupling capacitors
-
-# vlo_dc to vss at the bottom, vbleed to vdd above it; each top plate is
-# reached by a metal4 strap outside the other capacitor
+# decoupling capacitors, vlo_dc to vss at the bottom and vbleed to vdd above
+# it. Each top plate is reached by a metal4 strap that keeps clear of the
+# other capacitor.
 set cvlo_x 34.6
 set cvlo_y [expr {1.6 + $cvlo_side / 2 + 0.2}]
 set cvb_x [expr {23.4 + $cvb_side / 2 + 0.2}]
@@ -513,10 +509,15 @@ set cvb_y [expr {$cvlo_y + $cvlo_side / 2 + 0.2 + 1.4 + $cvb_side / 2 + 0.2}]
 mim $cvlo_cell $cvlo_side $cvlo_x $cvlo_y
 mim $cvb_cell $cvb_side $cvb_x $cvb_y
 
+# bottom plates to their rails
 foreach x [list 26.0 34.6 43.0] {
     vline m3 $x 0.3 [expr {$cvlo_y - $cvlo_side / 2}] 0.8
     stack $x 0.6 1 3
 }
+strap 24.0 [expr {$cvb_y + $cvb_side / 2 - 0.5}] $vdd_mid
+stack 24.0 $vdd_mid 1 3
+
+# top plates to their lines
 set plate_top [expr {$cvlo_y + $cvlo_side / 2 - 0.195}]
 vline m4 45.0 [expr {$plate_top - 1.0}] [expr {$vlo_y + 0.4}] 0.8
 stack 45.0 $vlo_y 2 4
@@ -524,8 +525,6 @@ stack 45.0 $vlo_y 2 4
 set plate_top [expr {$cvb_y + $cvb_side / 2 - 0.195}]
 vline m4 35.0 [expr {$plate_top - 1.0}] [expr {$vbleed_y + 0.4}] 0.8
 stack 35.0 $vbleed_y 2 4
-strap 24.0 [expr {$cvb_y + $cvb_side / 2 - 0.5}] $vdd_mid
-stack 24.0 $vdd_mid 1 3
 
 # inner net names for the benches
 box [at [expr {$rr1_x - 0.2}]] [at $ns_y] [at [expr {$rr1_x + 0.2}]] [at [expr {$ns_y + 0.2}]]

@@ -37,8 +37,8 @@ proc figure {text name} {
 test startup-1 {the start-up time of a known rise} -body {
     set text [post [run_folder known startup_start.txt startup_steady.txt]]
     list [expr {abs([figure $text start_us] - 0.17974) < 0.0005}] [figure $text bias_steady_mv] \
-        [figure $text bias_held_ratio] [figure $text startup_kick_v]
-} -result {1 70.0000 0 0.001}
+        [figure $text bias_steady_spread_pct] [figure $text bias_held_ratio] [figure $text startup_kick_v]
+} -result {1 70.0000 0.0000 0 0.001}
 
 test startup-fail-1 {a run folder without the steady table} -body {
     post [run_folder missing startup_start.txt ""]
@@ -62,15 +62,40 @@ test startup-fail-3 {tables with the kick column missing} -body {
     post $run
 } -returnCodes error -match glob -result {*read_table: 2 names given for 1 vectors*}
 
-test startup-fail-4 {a steady run that still moves} -body {
-    set run [run_folder moving startup_start.txt ""]
+# a powered run that still moves, or one that equals the held state, shows no
+# start, so the start run is given whole after pd falls at 0.1 us
+proc steady_table {run values} {
     set channel [open [file join $run steady.txt] w]
     puts $channel "time v(xdut.xbias.ns) v(xdut.xbias.kick)"
-    for {set k 0} {$k <= 30} {incr k} {
-        puts $channel [format "%.9e %.9e 0.001" [expr {$k * 10e-9}] [expr {0.07 * (1.0 + 0.001 * $k)}]]
+    set k 0
+    foreach value $values {
+        puts $channel [format "%.9e %.9e 0.001" [expr {$k * 10e-9}] $value]
+        incr k
     }
     close $channel
-    post $run
-} -returnCodes error -match glob -result {*startup: the steady run moves by 1.96% of its mean over its last 2e-07 s*}
+}
+
+test startup-2 {a steady run that still moves} -body {
+    set run [run_folder moving startup_start.txt ""]
+    set values {}
+    for {set k 0} {$k <= 30} {incr k} {
+        lappend values [expr {0.07 * (1.0 + 0.001 * $k)}]
+    }
+    steady_table $run $values
+    set text [post $run]
+    list [figure $text start_us] [figure $text bias_steady_spread_pct]
+} -result {1.1000 1.9608}
+
+test startup-3 {a steady run at the held zero-current state} -body {
+    set run [run_folder off startup_start.txt ""]
+    steady_table $run [lrepeat 31 0.0]
+    figure [post $run] start_us
+} -result 1.1000
+
+test startup-4 {a start run that begins at the steady value} -body {
+    set run [run_folder held_on "" startup_steady.txt]
+    file copy [file join $run steady.txt] [file join $run start.txt]
+    figure [post $run] start_us
+} -result 0.2000
 
 cleanupTests
