@@ -19,11 +19,11 @@ xload if_p if_n jq_if_load
 .save v(xdut.xbias.ns) v(xdut.xbias.kick)
 
 * the bias current is read as the drop across the beta multiplier's resistor
-* string (ns to vss), which names survive extraction, and the injector's state
-* as its gate (kick). Each run goes to a table for benches/startup_post.tcl;
-* the second, 0.3 us run starts from the powered operating point. The start
-* run ends 1.1 us after pd falls, past the 1 us limit, so a loop that never
-* settles reads above it.
+* string (ns to vss) and the injector's state as its gate (kick), two nets
+* that keep their names in the extraction. Each run goes to a table for
+* benches/startup_post.tcl; the second, 0.3 us run starts from the powered
+* operating point. The start run ends 1.1 us after pd falls, past the 1 us
+* limit, so a loop that never settles reads above it.
 .control
 set num_threads=1
 set wr_singlescale

@@ -438,7 +438,7 @@ foreach x [list $inv_p_x $up_x] l {1.0 8.0} net {pdb kick} {
 }
 area m1 [expr {$pd_x - 0.2}] $top_pad_lo [expr {$up_x - 3.9}] $top_pad_hi
 stack $pd_x $top_pad 1 3
-strap $pd_x $pd_y $height
+strap $pd_x $pd_y [expr {$height - 0.2}]
 cut 2 $pd_x $pd_y
 pin pd m3 [expr {$pd_x - 0.2}] [expr {$height - 0.6}] [expr {$pd_x + 0.2}] $height
 
@@ -477,14 +477,14 @@ pin vgm m2 0 [expr {$vgm_pin_y - 0.2}] 0.8 [expr {$vgm_pin_y + 0.2}]
 
 # vlo_dc: mirror units, replica and hold, up to the pin and out to its capacitor
 mtrack [drain_x [lindex $b_xs 4] $pu_l] 45.0 $vlo_y
-strap $vlo_x $vlo_stub_y $height
+strap $vlo_x $vlo_stub_y [expr {$height - 0.2}]
 cut 2 $vlo_x $vlo_y
 pin vlo_dc m3 [expr {$vlo_x - 0.2}] [expr {$height - 0.6}] [expr {$vlo_x + 0.2}] $height
 
 # nbias: its mirror unit and hold, up to the pin
 set nbias_x 14.8
 mtrack [drain_x [lindex $b_xs 7] $pu_l] [drain_x 32.0 0.15] $nbias_y
-strap $nbias_x $nbias_y $height
+strap $nbias_x $nbias_y [expr {$height - 0.2}]
 cut 2 $nbias_x $nbias_y
 pin nbias m3 [expr {$nbias_x - 0.2}] [expr {$height - 0.6}] [expr {$nbias_x + 0.2}] $height
 
