@@ -1,5 +1,6 @@
 CONFIG := signoff/jarrah_quad.toml
 CORE_CONFIG := signoff/jq_core.toml
+MACRO_CONFIG := signoff/jarrah_quad_macro.toml
 CORNER ?= tt
 GENERATED := jq_gm jq_quad jq_load jq_core jq_bias
 DRAWN := jq_core jq_lo_input jq_lo_driver jq_ifbuf jq_bias
@@ -40,10 +41,13 @@ build/lvs/jarrah_quad.spice: cells/jarrah_quad.spice
 	mkdir -p $(@D)
 	{ echo "* written by make from cells/jarrah_quad.spice without its wire capacitance, for LVS"; grep -v '^cw_' $<; } > $@
 
-# capacitance-only extraction of the drawn core, read by tests/core_symmetry.test
+# capacitance-only extractions of every drawn cell, read by
+# tests/core_symmetry.test and tests/top_wiring.test
 extract: layout
-	rm -f build/extracted/jq_core.spice
+	rm -f build/extracted/*.spice
 	signoff extract $(CORE_CONFIG) jq_core
+	for cell in $(filter-out jq_core,$(DRAWN)); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	signoff extract $(MACRO_CONFIG) jarrah_quad
 
 picture: layout
 	$(PYTHON_EXE) layout/render.py build/layout/jq_core.gds doc/jq_core_layout.png
