@@ -4,16 +4,20 @@ MACRO_CONFIG := signoff/jarrah_quad_macro.toml
 CORNER ?= tt
 GENERATED := jq_gm jq_quad jq_load jq_core jq_bias
 DRAWN := jq_core jq_lo_input jq_lo_driver jq_ifbuf jq_bias
+BLOCK_CONFIGS := $(DRAWN:%=signoff/%.toml)
+SIGNOFF_CONFIGS := $(BLOCK_CONFIGS) $(MACRO_CONFIG) $(CONFIG)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 CORNERS := tt ss_cold ss_hot ff_hot
+comma := ,
+space := $(subst ,, )
 TWOTONE_RUNS := $(addprefix twotone-,$(CORNERS))
 CROSSING_CONFIG := crossings/jarrah_quad.toml
 CROSSING_CORNERS := ss_hot_high ff_hot_low_vdd ff_cold_high ss_cold_low
 CROSSING_BENCHES := conversion startup limiter_loop sleep wakeup
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),$(corner)/$(bench)))
 
-.PHONY: all build model layout $(DRAWN:%=layout-%) layout-jarrah_quad extract picture sim interferer twotone $(TWOTONE_RUNS) crossings crossing-linearity plots test check pending clean FORCE
+.PHONY: all build model layout $(DRAWN:%=layout-%) layout-jarrah_quad extract picture sim interferer twotone $(TWOTONE_RUNS) crossings crossing-linearity characteristics plots test check pending clean FORCE
 
 all: build layout
 
@@ -99,6 +103,13 @@ build/crossings/%.log: FORCE model layout
 	mkdir -p $(@D)
 	signoff sim $(CROSSING_CONFIG) $(*F) --corner $(*D) -j 1 --out build/crossings/$* > $@ 2>&1; echo "signoff sim exit $$?" >> $@
 
+# the characteristics of the datasheet on the drawn macro, extracted flat,
+# at the four corners, outside CI, with the lo started on an enabled macro
+CHARACTERISTICS := compression lo_drive feedthrough supply_ripple lo_start
+
+characteristics: layout
+	signoff sim $(MACRO_CONFIG) $(CHARACTERISTICS) --corner $(subst $(space),$(comma),$(CORNERS)) --out build/characteristics
+
 # datasheet plots, outside CI. Each run has its own folder, named bench-corner,
 # because signoff sim empties its folder first
 PLOT_RUNS := linearity_records-tt noise-ss_hot wakeup-tt
@@ -118,9 +129,14 @@ FORCE:
 test: extract
 	tclsh tests/all.tcl
 
+# every sign-off run, each to its verdict, then a failure if any failed
 check: build model layout test
-	signoff run $(CORE_CONFIG)
-	signoff run $(CONFIG)
+	@status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 pending:
 	@cat signoff/pending

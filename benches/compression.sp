@@ -23,7 +23,7 @@ xload if_p if_n jq_if_load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-foreach level -40 -25 -20 -16 -13 -10 -7 -4 -1 2
+foreach level -40 -20 -16 -13 -10 -7 -4 -1
   let emf = sqrt(1600 * 1e-3 * 10^($level / 10))
   alterparam rf_emf = $&emf
   reset

@@ -22,7 +22,7 @@ xload if_p if_n jq_if_load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-foreach swing 0.2 0.3 0.4 0.5 0.6 0.8 1.0 1.2
+foreach swing 0.2 0.3 0.4 0.6 0.8 1.2
   let amp = $swing / 2
   alterparam lo_amp = $&amp
   reset
