@@ -55,6 +55,7 @@ extract: layout
 
 picture: layout
 	$(PYTHON_EXE) layout/render.py build/layout/jq_core.gds doc/jq_core_layout.png
+	$(PYTHON_EXE) layout/render.py build/layout/jarrah_quad.gds doc/jarrah_quad_layout.png
 
 sim: layout
 	signoff sim $(CONFIG) conversion --corner $(CORNER)

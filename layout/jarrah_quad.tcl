@@ -108,6 +108,13 @@ proc pin_box {cell name x y} {
     list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]
 }
 
+# a port of the macro, on its edge, with its direction and use for the LEF
+proc macro_pin {name layer x1 y1 x2 y2 class use} {
+    pin $name $layer $x1 $y1 $x2 $y2
+    port class $class
+    port use $use
+}
+
 load jarrah_quad
 
 # supply straps and rails, substrate taps under every vss strap
@@ -168,7 +175,7 @@ foreach strap [list $vdd_left $vdd_right] {
 foreach name {rf_p rf_n} {
     lassign [pin_box jq_core $name $axis $core_y] x1 y1 x2 y2
     area m4 $x1 0 $x2 $y2
-    pin $name m4 $x1 0 $x2 0.6
+    macro_pin $name m4 $x1 0 $x2 0.6 input signal
 }
 
 # vgm under the core, from the bias, with a stub of equal reach beside rf_p
@@ -250,13 +257,13 @@ cut 2 $x $pd_y
 lassign [pin_at jq_lo_driver in_p $axis $driver_y] ck_x
 hline m2 [expr {$ck_x - 1.5}] $pd_x $pd_y 0.4
 cut 2 $pd_x $pd_y
-pin pd m2 [expr {$width - 0.6}] [expr {$pd_top - 0.2}] $width [expr {$pd_top + 0.2}]
+macro_pin pd m2 [expr {$width - 0.6}] [expr {$pd_top - 0.2}] $width [expr {$pd_top + 0.2}] input signal
 
 # lo enters at the top edge
 foreach name {lo_p lo_n} {
     lassign [pin_box jq_lo_input $name $axis $input_y] x1 y1 x2 y2
     area m3 $x1 $y1 $x2 $height
-    pin $name m3 $x1 [expr {$height - 0.6}] $x2 $height
+    macro_pin $name m3 $x1 [expr {$height - 0.6}] $x2 $height input signal
 }
 
 # if leaves at the side edges on metal2, under the lo lines and the straps
@@ -268,7 +275,7 @@ foreach name {if_p if_n} edge [list 0 $width] {
     cut 2 $outside $y
     hline m2 [expr {min($edge, $outside)}] [expr {max($edge, $outside)}] $y 0.4
     lappend crossings $y
-    pin $name m2 [expr {$edge == 0 ? 0 : $width - 0.6}] [expr {$y - 0.2}] [expr {$edge == 0 ? 0.6 : $width}] [expr {$y + 0.2}]
+    macro_pin $name m2 [expr {$edge == 0 ? 0 : $width - 0.6}] [expr {$y - 0.2}] [expr {$edge == 0 ? 0.6 : $width}] [expr {$y + 0.2}] output signal
 }
 
 # vss straps down to their tap strips, clear of the metal2 lines that cross them
@@ -287,8 +294,8 @@ foreach x [list $vss_left $vss_right] {
 }
 
 # supply pins on the straps at the bottom and top edges
-pin vss m3 [expr {$vss_left - $strap_w / 2}] 0 [expr {$vss_left + $strap_w / 2}] 0.6
-pin vdd m3 [expr {$vdd_left - $strap_w / 2}] [expr {$height - 0.6}] [expr {$vdd_left + $strap_w / 2}] $height
+macro_pin vss m3 [expr {$vss_left - $strap_w / 2}] 0 [expr {$vss_left + $strap_w / 2}] 0.6 inout ground
+macro_pin vdd m3 [expr {$vdd_left - $strap_w / 2}] [expr {$height - 0.6}] [expr {$vdd_left + $strap_w / 2}] $height inout power
 
 # write
 load jarrah_quad
@@ -296,5 +303,5 @@ select top cell
 puts [format "jarrah_quad size %.2f x %.2f um" $width $height]
 file mkdir build/layout
 gds write build/layout/jarrah_quad.gds
-lef write build/layout/jarrah_quad.lef
+lef write build/layout/jarrah_quad.lef -pinonly
 quit -noprompt

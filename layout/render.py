@@ -1,4 +1,4 @@
-"""Picture of the drawn jq_core for the README."""
+"""Picture of a drawn cell for the README and the datasheet."""
 import sys
 
 import klayout.db as db
