@@ -1,5 +1,7 @@
-* every pfet here is drawn at l=0.18, because at ff and 125 C an off pfet_01v8
-* leaks about 200 nA/um at l=0.15 and 12 nA/um at l=0.18
+* every pfet_01v8 here is drawn at l=0.18, because at ff and 125 C an off
+* pfet_01v8 leaks about 200 nA/um at l=0.15 and 12 nA/um at l=0.18. The
+* second inverters' pfet_01v8_lvt are off under pd, and at l=0.5 the four
+* leak about 0.7 uA at ff_hot, against 5.5 uA at l=0.35
 
 .subckt jq_lo_input_stage1 vdd vss pd pdb lo out fb
 * 0.49 pF, twenty times the stage input with its miller part
@@ -7,9 +9,11 @@ xcin lo in sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 * holds the input at vss under pd, lo residue below 70 mV
 xclamp in pd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* self-biased inverter, lvt so that the trip point keeps overdrive at ss and -40 C
+* self-biased inverter, both devices lvt so that the trip point keeps
+* overdrive at ss, -40 C and 1.62 V; with a standard pfet the stage ran near
+* weak inversion there, with a gain of about 1 at the lo
 xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * feedback resistor, 38 kohm at tt, 19 ns with xcin
 xr1 fb r1 vss sky130_fd_pr__res_high_po w=1.41 l=40
@@ -25,7 +29,7 @@ xgatep gate pd in vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 
 * same devices as the first inverter, so both share one trip point
 .subckt jq_lo_input_stage2 vdd vss in out
 xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends
 
 .subckt jq_lo_input vdd vss pd lo_p lo_n pdb ck_p ck_n

@@ -1,5 +1,6 @@
 # sizes, as in cells/jq_lo_input.spice
 set inv_p_w 4.0
+set inv_p_l 0.5
 set inv_n_w 2.0
 set clamp_w 2.0
 set gate_w 0.42
@@ -29,7 +30,7 @@ set ck_col $stage2_d
 source layout/draw.tcl
 
 # devices from the kit's generators
-set inv_p_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w $inv_p_w l 0.18 nf 1 guard 0 topc 0 botc 1]
+set inv_p_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w $inv_p_w l $inv_p_l nf 1 guard 0 topc 0 botc 1]
 set inv_n_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w $inv_n_w l 0.15 nf 1 guard 0 topc 1 botc 0]
 set clamp_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w $clamp_w l 0.15 nf 1 guard 0 topc 1 botc 0]
 set gate_p_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w $gate_w l 0.18 nf 1 guard 0 topc 0 botc 1]
@@ -40,8 +41,8 @@ set rf_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.
 set cin_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cin_side l $cin_side]
 
 # generator geometry: channel centres, diffusion contact columns, gate contacts
-foreach cell [list $inv_p_cell $gate_p_cell $pdp_cell] w [list $inv_p_w $gate_w $pdp_w] {
-    dict set offset $cell [channel_offset $cell pfet]
+foreach cell [list $inv_p_cell $gate_p_cell $pdp_cell] w [list $inv_p_w $gate_w $pdp_w] layer {pfetlvt pfet pfet} {
+    dict set offset $cell [channel_offset $cell $layer]
     dict set width $cell $w
 }
 foreach cell [list $inv_n_cell $gate_n_cell] w [list $inv_n_w $gate_w] {
@@ -52,10 +53,11 @@ foreach cell [list $clamp_cell $pdn_cell] w [list $clamp_w $pdn_w] {
     dict set offset $cell [channel_offset $cell nfet]
     dict set width $cell $w
 }
-set p_strip [expr {[lindex [layer_bounds $inv_p_cell pdiffc] 2] - 0.085}]
+set p_strip [expr {[lindex [layer_bounds $gate_p_cell pdiffc] 2] - 0.085}]
+set inv_strip [expr {[lindex [layer_bounds $inv_p_cell pdiffc] 2] - 0.085}]
 set n_strip [expr {[lindex [layer_bounds $clamp_cell ndiffc] 2] - 0.085}]
-lassign [layer_bounds $inv_p_cell polycont] - low - high
-set p_pad [expr {[lindex [layer_bounds $inv_p_cell pfet] 1] - ($low + $high) / 2}]
+lassign [layer_bounds $gate_p_cell polycont] - low - high
+set p_pad [expr {[lindex [layer_bounds $gate_p_cell pfet] 1] - ($low + $high) / 2}]
 lassign [layer_bounds $clamp_cell polycont] - low - high
 set n_pad [expr {($low + $high) / 2 - [lindex [layer_bounds $clamp_cell nfet] 3]}]
 
@@ -154,8 +156,8 @@ foreach sign {-1 1} {
     foreach d [list $stage1_d $stage2_d] {
         set x [expr {$sign * $d}]
         set unit_top [p_unit $inv_p_cell $x]
-        to_rail [expr {$sign * ($d - $p_strip)}] $unit_top $vdd_y
-        cut 1 [expr {$sign * ($d + $p_strip)}] $p_stage_y
+        to_rail [expr {$sign * ($d - $inv_strip)}] $unit_top $vdd_y
+        cut 1 [expr {$sign * ($d + $inv_strip)}] $p_stage_y
         set unit_bottom [n_unit $inv_n_cell $x]
         to_rail [expr {$sign * ($d - $n_strip)}] $unit_bottom $vss_y
         cut 1 [expr {$sign * ($d + $n_strip)}] $n_stage_y
@@ -193,7 +195,7 @@ foreach sign {-1 1} {
     # first inverter output: second inverter gates and the feedback resistor
     set x [expr {$sign * $stage1_col}]
     hline m2 [expr {$sign * ($stage1_d + $n_strip - 0.13)}] $x $n_stage_y 0.3
-    hline m2 [expr {$sign * ($stage1_d + $p_strip - 0.13)}] $x $p_stage_y 0.3
+    hline m2 [expr {$sign * ($stage1_d + $inv_strip - 0.13)}] $x $p_stage_y 0.3
     vline m3 $x [expr {$n_stage_y - 0.2}] [expr {[lindex $res_y 0] + 0.2}] 0.4
     foreach y [list $n_stage_y $lane_low $p_stage_y [lindex $res_y 0]] {
         cut 2 $x $y
@@ -218,7 +220,7 @@ foreach sign {-1 1} {
     # clock out at the bottom edge
     set x [expr {$sign * $ck_col}]
     hline m2 [expr {$sign * ($stage2_d + $n_strip + 0.13)}] $x $n_stage_y 0.3
-    hline m2 [expr {$sign * ($stage2_d + $p_strip + 0.13)}] $x $p_stage_y 0.3
+    hline m2 [expr {$sign * ($stage2_d + $inv_strip + 0.13)}] $x $p_stage_y 0.4
     vline m3 $x 0 [expr {$p_stage_y + 0.2}] 0.4
     cut 2 $x $n_stage_y
     cut 2 $x $p_stage_y
