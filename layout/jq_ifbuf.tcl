@@ -1,4 +1,5 @@
-# sizes of cells/jq_ifbuf.spice, each unit drawn as fingers of one row
+# interdigitated groups of the fingers of cells/jq_ifbuf.spice, each a
+# finger of the schematic's width
 set follow_units 8
 set follow_fingers 4
 set follow_w 5.0
