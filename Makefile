@@ -120,7 +120,8 @@ plots: model layout $(PLOT_RUNS:%=build/plots/%)
 		sudo=$$(test "$$(id -u)" -eq 0 || echo sudo); \
 		$$sudo apt-get install -y gnuplot-nox || { $$sudo apt-get update && $$sudo apt-get install -y gnuplot-nox; }; \
 	}
-	tclsh doc/plots.tcl build/plots doc
+	@test -d build/characteristics/spec/compression || { echo "make characteristics first"; exit 1; }
+	tclsh doc/plots.tcl build/plots doc build/characteristics
 
 build/plots/%: FORCE model layout
 	signoff sim $(CONFIG) $(firstword $(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --out $@

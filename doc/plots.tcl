@@ -7,10 +7,10 @@ proc fail {message} {
     exit 1
 }
 
-if {[llength $argv] != 2} {
-    fail "usage: tclsh doc/plots.tcl RUNS_FOLDER OUTPUT_FOLDER"
+if {[llength $argv] != 3} {
+    fail "usage: tclsh doc/plots.tcl RUNS_FOLDER OUTPUT_FOLDER CHARACTERISTICS_FOLDER"
 }
-lassign $argv runs output
+lassign $argv runs output characteristics
 
 # readers
 
@@ -247,4 +247,32 @@ set xrange \[0:3\]
 set arrow from 0.2, graph 0 to 0.2, graph 1 nohead linecolor rgb \"gray50\"
 set label \"pd falls\" at 0.2, graph 0.93 offset 0.5,0
 plot \$wake using 1:2 with lines linecolor 1 notitle
+"
+
+# conversion gain against input power at the four corners, on the drawn macro
+
+set blocks {}
+set plots {}
+set labels {}
+foreach corner {tt ss_cold ss_hot ff_hot} {
+    set file [file join $characteristics spec compression $corner post.log]
+    set rows {}
+    foreach line [split [read_text $file] \n] {
+        if {[regexp {^compression at (\S+) dBm: (\S+) dB$} $line -> level gain]} {
+            lappend rows [list [number $file level $level] [number $file gain $gain]]
+        }
+    }
+    if {[llength $rows] < 2} {
+        fail "$file holds [llength $rows] compression points"
+    }
+    set point [read_figure $file input_p1db_dbm]
+    append blocks [data_block $corner $rows]
+    lappend plots "\$$corner using 1:2 with linespoints pt 7 title \"$corner, P1dB [format %.1f $point] dBm\""
+}
+run_gnuplot [file join $output plot_compression.png] "$blocks
+set title \"Conversion gain to the IF pins against RF input power (drawn macro)\"
+set xlabel \"Available RF power (dBm)\"
+set ylabel \"Conversion gain (dB)\"
+set key bottom left
+plot [join $plots {, }]
 "
