@@ -131,3 +131,15 @@ proc layer_bounds {cell layer} {
     select clear
     lmap value $bounds {magic::i2u $value}
 }
+
+# vdd and vss rails across a mirrored cell with their taps, the n-well from
+# well_bottom up past the vdd rail
+proc supply_rails {half_width well_edge well_bottom vdd_y vss_y} {
+    area nwell [expr {-$well_edge}] $well_bottom $well_edge [expr {$vdd_y + 0.8}]
+    ntap [expr {-$well_edge + 0.5}] [expr {$vdd_y - 0.085}] [expr {$well_edge - 0.5}] [expr {$vdd_y + 0.085}]
+    area m1 [expr {-$half_width}] [expr {$vdd_y - 0.5}] $half_width [expr {$vdd_y + 0.5}]
+    pin vdd m1 -1 [expr {$vdd_y - 0.5}] 1 [expr {$vdd_y + 0.5}]
+    ptap [expr {-$half_width + 1.0}] [expr {$vss_y - 0.085}] [expr {$half_width - 1.0}] [expr {$vss_y + 0.085}]
+    area m1 [expr {-$half_width}] [expr {$vss_y - 0.5}] $half_width [expr {$vss_y + 0.5}]
+    pin vss m1 -1 [expr {$vss_y - 0.5}] 1 [expr {$vss_y + 0.5}]
+}

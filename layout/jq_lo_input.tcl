@@ -256,13 +256,7 @@ pin pd m2 [expr {$half_width - 1}] [expr {$lane_pd - 0.15}] $half_width [expr {$
 
 # rails with their taps; the n-well holds every pfet
 set well_edge [expr {$stage2_d + 1.0}]
-area nwell [expr {-$well_edge}] [expr {$p_bottom - 0.75}] $well_edge [expr {$vdd_y + 0.8}]
-ntap [expr {-$well_edge + 0.5}] [expr {$vdd_y - 0.085}] [expr {$well_edge - 0.5}] [expr {$vdd_y + 0.085}]
-area m1 [expr {-$half_width}] [expr {$vdd_y - 0.5}] $half_width [expr {$vdd_y + 0.5}]
-pin vdd m1 -1 [expr {$vdd_y - 0.5}] 1 [expr {$vdd_y + 0.5}]
-ptap [expr {-$half_width + 1.0}] [expr {$vss_y - 0.085}] [expr {$half_width - 1.0}] [expr {$vss_y + 0.085}]
-area m1 [expr {-$half_width}] [expr {$vss_y - 0.5}] $half_width [expr {$vss_y + 0.5}]
-pin vss m1 -1 [expr {$vss_y - 0.5}] 1 [expr {$vss_y + 0.5}]
+supply_rails $half_width $well_edge [expr {$p_bottom - 0.75}] $vdd_y $vss_y
 
 # write
 select top cell
