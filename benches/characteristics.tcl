@@ -80,7 +80,6 @@ switch -- [lindex $argv 0] {
         }
         puts [format "small_signal_gain_db = %.3f" [lindex $gains 0]]
         puts [format "input_p1db_dbm = %.2f" $point]
-        puts [format "output_p1db_dbm = %.2f" [expr {$point + [lindex $gains 0] - 1.0}]]
     }
     lo_drive {
         # differential peak-to-peak lo emf in volts; the gain's reference is 0.4 Vpp
