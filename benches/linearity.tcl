@@ -168,7 +168,8 @@ ac lin 1 $lo_frequency $lo_frequency
 let vlo = v(lo_p) - v(lo_n)
 print vlo
 .endc"]
-if {[catch {jqmeasure::port_admittance [printed_complex $text vlo] 1.0 100.0} lo_port]} {
+# the limiter's self-biased input can show a negative conductance at the lo
+if {[catch {jqmeasure::port_admittance [printed_complex $text vlo] 1.0 100.0 active} lo_port]} {
     fail "lo port: $lo_port"
 }
 print_parameters $parameters

@@ -176,6 +176,15 @@ test port-fail-1 {a port voltage above the emf gives a negative conductance} -bo
     jqmeasure::port_admittance {1.2 0.0} 1.0 100.0
 } -returnCodes error -match glob -result {*port conductance is not positive*}
 
+test port-2 {an active port reports its negative conductance} -body {
+    lassign [jqmeasure::port_admittance {1.2 0.0} 1.0 100.0 active] g b
+    list [close_to $g [expr {-0.002 / 1.2}] 1e-9] [expr {abs($b) < 1e-15}]
+} -result {1 1}
+
+test port-fail-2 {a port of another kind fails} -body {
+    jqmeasure::port_admittance {0.5 0.0} 1.0 100.0 lossy
+} -returnCodes error -result {port_admittance: the port is passive or active, not "lossy"}
+
 # the three .ac runs of a core made of the model's own elements
 proc synthetic {} {
     global pi

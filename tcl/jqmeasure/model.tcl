@@ -211,15 +211,19 @@ proc ::jqmeasure::cabs {a} {
 }
 
 # admittance {g b} of a port driven by an emf through a source resistance,
-# from the complex voltage at the port
-proc ::jqmeasure::port_admittance {v_port emf source_resistance} {
+# from the complex voltage at the port. A passive port must show a positive
+# conductance; an active one, such as a self-biased inverter's input, may not
+proc ::jqmeasure::port_admittance {v_port emf source_resistance {kind passive}} {
     set caller port_admittance
+    if {$kind ni {passive active}} {
+        return -code error "$caller: the port is passive or active, not \"$kind\""
+    }
     set v_port [complex $caller "port voltage" $v_port]
     set emf [require_positive $caller emf $emf]
     set source_resistance [require_positive $caller "source resistance" $source_resistance]
     set current [cdiv [list [expr {$emf - [lindex $v_port 0]}] [expr {-[lindex $v_port 1]}]] [list $source_resistance 0.0]]
     set admittance [cdiv $current $v_port]
-    if {[lindex $admittance 0] <= 0.0} {
+    if {$kind eq "passive" && [lindex $admittance 0] <= 0.0} {
         return -code error "$caller: the port conductance is not positive ([lindex $admittance 0] S)"
     }
     return $admittance
