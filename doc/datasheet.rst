@@ -27,14 +27,13 @@ Block diagram
                     | pd                      pdb |   | vlo_dc              +---------^----------------^----------+                    |
    pd --------------+---------------> jq_bias ----+---+----------------------------- vgm ------------ vbleed              nbias ------'
 
-jq_core (the transconductor, the quad, the loads and their capacitors) is
-drawn common-centroid and signed off on its extraction. The limiter is two
-cells: jq_lo_input holds the AC-coupled, self-biased first stages of both
-phases, the second inverters and the pd complement pdb, and jq_lo_driver
-holds the output stages with their cross-coupled keepers, the coupling and
-shunt capacitors, the gate bias to vlo_dc and the clamps; under pd its
-inputs ck_p and ck_n rest low. The limiter cells, the bias and the IF
-buffer are schematics.
+Every block is drawn from the kit's device generators with the matching that
+it needs and signed off on its own extraction, and the top cell places the
+five blocks and wires them. The limiter is two cells: jq_lo_input holds the
+AC-coupled, self-biased first stages of both phases, the second inverters
+and the pd complement pdb, and jq_lo_driver holds the output stages with
+their cross-coupled keepers, the coupling and shunt capacitors, the gate bias
+to vlo_dc and the clamps; under pd its inputs ck_p and ck_n rest low.
 
 Ports
 -----
@@ -60,6 +59,80 @@ Ports
    * - if_p, if_n
      - output
      - IF, for 2 pF and 20 kohm between the pins
+
+Pins and placement
+------------------
+
+The macro measures 171.40 um by 191.05 um (32745 um2) and comes with a LEF of
+class BLOCK (``build/layout/jarrah_quad.lef``, written by ``make layout``).
+Positions are those of the pin rectangles in the LEF, from the macro's lower
+left corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Layer
+     - Position (um)
+     - Width (um)
+   * - rf_p
+     - bottom
+     - metal4
+     - x 25.20 to 27.20
+     - 2.0
+   * - rf_n
+     - bottom
+     - metal4
+     - x 93.60 to 95.60
+     - 2.0
+   * - vss
+     - bottom
+     - metal3
+     - x 1.00 to 4.00
+     - 3.0
+   * - lo_p
+     - top
+     - metal3
+     - x 40.35 to 40.75
+     - 0.4
+   * - lo_n
+     - top
+     - metal3
+     - x 80.05 to 80.45
+     - 0.4
+   * - vdd
+     - top
+     - metal3
+     - x 5.00 to 8.00
+     - 3.0
+   * - if_p
+     - left
+     - metal2
+     - y 118.79 to 119.19
+     - 0.4
+   * - if_n
+     - right
+     - metal2
+     - y 118.79 to 119.19
+     - 0.4
+   * - pd
+     - right
+     - metal2
+     - y 167.84 to 168.24
+     - 0.4
+
+The RF pins are at the bottom edge and the LO pins at the top, so the RF and
+LO routes should reach the macro from opposite sides, with the two lines of
+each pair of equal length. vss and vdd run inside as 3 um metal3 straps along
+both side edges (vss outside, vdd inside), joined by a metal1 vss rail along
+the bottom edge and a metal2 vdd rail along the top; the pins sit on the
+left straps, and the right straps may be tied to the supply grid too. Inside,
+li1 to metal4 are obstructions, so only metal5 may pass over the macro, and
+it should keep off the lower half, where the RF inputs and the Gm gates lie.
+The substrate is tapped along the vss straps and rails; a ring of substrate
+taps around the macro keeps a noisy neighbour's substrate current away from
+the core.
 
 Operating conditions
 --------------------
@@ -270,6 +343,115 @@ by that agreement, so the two-tone runs are not an independent check of it.
 Between the load nodes and the IF pins the transistors lose 0.46 dB of IIP3
 at ss_hot and at most 0.41 dB elsewhere.
 
+Receiver characteristics
+------------------------
+
+The figures below come from ``make characteristics``, which runs its benches
+on the macro's flat extraction (signoff/jarrah_quad_macro.toml) at the four
+corners, with the specification's sources and IF load. They are not limits
+of the specification and are not checked in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 10 10 10 10 8
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Unit
+   * - Input 1 dB compression point, available power from 200 ohm
+     - -10.9
+     - -12.2
+     - -11.2
+     - -9.5
+     - dBm
+   * - Conversion gain to the IF pins at 0.4 Vpp LO
+     - 7.39
+     - 7.73
+     - 5.75
+     - 7.01
+     - dB
+   * - Gain change over an LO of 0.2 to 1.2 Vpp, from its value at 0.4 Vpp
+     - -0.01
+     - -0.02
+     - -0.01
+     - -0.01
+     - dB
+   * - LO at the IF pins, differential, 0.4 Vpp LO
+     - 0.072
+     - 0.069
+     - 0.062
+     - 0.076
+     - mV
+   * - LO at the IF pins, common mode
+     - 0.046
+     - 0.186
+     - 0.069
+     - 0.063
+     - mV
+   * - RF at the IF pins, differential, RF at -40 dBm
+     - 0.0007
+     - 0.0043
+     - 0.0041
+     - 0.0005
+     - mV
+   * - RF feedthrough below the IF output
+     - 92.1
+     - 77.1
+     - 75.5
+     - 94.6
+     - dB
+@SUPPLY_ROWS@
+   * - Quad gates' peak as the LO starts on an enabled macro
+     - 1.99
+     - 1.88
+     - 1.99
+     - 2.15
+     - V
+   * - Quad gates' high level in steady switching
+     - 1.60
+     - 1.53
+     - 1.69
+     - 1.74
+     - V
+   * - Switches' highest V_GS as the LO starts
+     - 1.11
+     - 1.11
+     - 1.23
+     - 1.11
+     - V
+   * - Switches' highest V_GD as the LO starts
+     - 0.96
+     - 0.97
+     - 1.13
+     - 1.00
+     - V
+
+The compression point is where the gain from the source EMF to the IF pins
+has fallen 1 dB below its value at -40 dBm (compression bench, eight levels
+from -40 to -1 dBm, interpolated). The gain stays within 0.02 dB of its value
+at 0.4 Vpp over the whole LO range swept, 0.2 to 1.2 Vpp differential
+through 50 ohm a side, at every corner (lo_drive bench), because the limiter
+squares even the smallest LO fully. The feedthrough bench runs the LO at
+430 MHz and the RF at 434 MHz, so that its window holds whole periods of
+both and of the IF, and reads their tones at the IF pins; the LO at the IF
+pins lies 68 to 70 dB below the LO's 0.2 V EMF. The supply bench puts 10 mV
+of ripple at 100 kHz and at 4 MHz in series with vdd, with the LO running
+and no RF. The macro's layout is symmetric and these runs have no mismatch,
+so their differential figures are floors set by the extraction's small
+asymmetries, not a part's; the common-mode figures are real, and the IF pins
+follow a supply ripple in common mode nearly in full, because the loads hang
+from vdd, so the stage after the macro must reject common mode at the IF.
+
+When the LO is applied to a macro that is already enabled (lo_start bench:
+pd low throughout, the LO sine starting from zero at 50 ns), the coupling
+capacitors carry the first full swing before the gates' DC settles, and the
+gates rise 0.31 to 0.41 V above their steady high level. The conducting
+switch's source follows its gate, so V_GS and V_GD stay at 1.23 V or less,
+under the 1.95 V to which the kit documents its 1.8 V devices.
+
 Curves
 ------
 
@@ -293,8 +475,20 @@ resistors, then the IF parts and the switches.
 
 .. image:: plot_wakeup.png
 
-IF output at tt as pd falls at 0.2 us, on the extracted core (``make
+IF output at tt as pd falls at 0.2 us, on the extracted blocks (``make
 plots``).
+
+.. image:: plot_compression.png
+
+Conversion gain to the IF pins against the available RF power at the four
+corners, on the macro's flat extraction (``make characteristics``, then
+``make plots``).
+
+.. image:: jarrah_quad_layout.png
+
+The drawn macro (``make picture``): jq_lo_input at the top, jq_lo_driver and
+jq_ifbuf below it, jq_core at the bottom with jq_bias to its right, and the
+supply straps down both sides.
 
 .. image:: jq_core_layout.png
 
@@ -360,14 +554,13 @@ gates with the whole gate waveform of its own transistor run.
 Not characterised
 -----------------
 
-The limiter cells (jq_lo_input and jq_lo_driver), the bias and the IF buffer
-are not drawn, so their wiring is not in any figure. Image rejection (the I/Q pair comes later), the 1 dB
-compression point, RF-to-IF and LO-to-IF isolation, supply rejection, other
-LO amplitudes and IF loads, and mismatch in any figure but the LO leakage are
-not characterised. The noise figure is an estimate from .noise at two
-operating points, because ngspice has no periodic noise analysis. The
-crossings of the specification's ranges (ss with high R at 125 C, ff at 125 C
-and 1.62 V, ff with high R at -40 C, ss at 1.98 V and -40 C) were run by
-``make crossings`` outside the sign-off run, on conversion, start-up, limiter
-loop, wake-up and power-down, and every row held there. The stretch supply
-figure was 4.82 mA at ff, 1.62 V and 125 C.
+Image rejection (the I/Q pair comes later), other IF loads, LO amplitudes
+outside 0.2 to 1.2 Vpp, and mismatch in any figure but the LO leakage are not
+characterised. The feedthrough and supply figures are those of the nominal,
+symmetric layout. The noise figure is an estimate from .noise at two
+operating points on the blocks' schematics with the core's extracted wiring,
+because ngspice has no periodic noise analysis. The crossings of the
+specification's ranges (ss with high R at 125 C, ff at 125 C and 1.62 V, ff
+with high R at -40 C, ss at 1.98 V and -40 C) were last run by ``make
+crossings`` on the release in which only jq_core was drawn, and every row
+held there; they have not been run on the drawn blocks.

@@ -702,3 +702,227 @@ Limiter split into jq_lo_input and jq_lo_driver
    those of jq_limiter, and the limiter_loop bench opens the first stage's
    loop in jq_lo_input_stage1 as before (79.0 deg at tt). The whole-macro
    configuration lists jq_lo_input, its two stage cells and jq_lo_driver.
+
+Drawn blocks and the top cell
+-----------------------------
+
+The limiter cells, the bias and the IF buffer are each drawn by one Magic
+script from the kit's generators and signed off in a configuration of their
+own, and the top cell places them with jq_core. The failures below were met
+on the way, most in the block's own run (``signoff run signoff/NAME.toml``
+or ``signoff extract``); the others name the run that showed them.
+
+Gate contacts of multi-finger devices
+   The kit's generator contacts the gates of a multi-finger device on
+   alternate sides even with topc or botc set, so the fingers of one
+   limiter device could not be joined on one side. Every device of
+   jq_lo_input and jq_lo_driver is drawn as one-finger units in parallel
+   (xp4, w=28, as eight units of 3.5 um), which LVS merges.
+
+Quad-gate wire estimate refused by LVS
+   jq_lo_driver_chain carried an ideal 10 fF capacitor on the quad gate,
+   which LVS refuses, as it refused jq_core's estimates. It left the cell,
+   and the top level's wire capacitance holds that route. At ss_hot the
+   gain at the load nodes read 7.107 dB with the schematic driver and its
+   estimate and 7.112 dB with the drawn driver (conversion bench of the
+   driver's run).
+
+Capacitor spacing in the driver and the bias
+   The via3 landing under each shunt MIM of jq_lo_driver lay 0.55 um from
+   the MIM's bottom plate, and the two MIMs of jq_bias stood 0.6 um apart.
+   KLayout's deck needs 1.2 um between bottom plates and another net's
+   metal (capm.2b) and Magic 1.34 um from a top plate (capm.11). The
+   landing moved 1.35 um clear, and the bias capacitors stand 1.4 um apart.
+
+Metal and via rules in jq_lo_input
+   Vias on both contacts of the 0.42 um feedback switches at one height
+   broke the metal1 spacing (m1.2), so the inner contacts now join on
+   metal1 to a via stack on the gate column. The via2 from the input node
+   into the input MIM's bottom plate stood under the dielectric (capm.8,
+   via2.4), and now lands beside the plate with a metal3 tab.
+
+Bias sources left off vss
+   The first extraction of jq_bias left the sources of the eight nfets in
+   its right column unconnected, because the inner vss rail stopped at the
+   vss spine. The rail now runs across the whole width.
+
+Latch-up spacing in the bias
+   The pfets of the mirror row lay about 17 um from the only n-tap, under
+   the vdd rail, against the 15 um of LU.3. Tap columns now stand at both
+   ends of the row, with the well edge and tap spacing that they needed
+   (diff/tap.10, difftap.3).
+
+Start-up bench on the extracted bias
+   The start-up bench probed the mirror unit's current and the injector's
+   by device name, and an extraction renumbers its devices. It now reads
+   the drop across the reference resistor string (v(xdut.xbias.ns)), whose
+   ratio to its steady value is the current's, and the injector's gate
+   (kick), nets that extraction keeps, in benches/startup_post.tcl. At tt
+   it gives 0.043 us against 0.036 us from the current on the schematic,
+   because ns dips to -22 mV during the kick and overshoots by about 10%
+   before it settles. The planted start-up fault then went uncaught at
+   first: at ff_hot the powered reference run of the faulted copy also sat
+   at zero current, and the measure stopped with an error, which the faults
+   check counts as a crash and not a catch. A powered run that moves by
+   more than 1%, or a start run that begins inside the band, now reads the
+   whole run after pd (1.1 us), with its reason on stderr. The fault's
+   undriven drain stub in the layout script was also below metal3's
+   minimum area (met3.6), and was lengthened.
+
+Sink probe on the extracted buffer
+   The conversion bench saves one sink unit's V_DSAT by name. On the
+   extracted buffer that vector stays empty, and the expression on it voided
+   the run. The deck now counts the probe's points after an operating point
+   and prints sink_margin_v only where jq_ifbuf is its schematic (the core's
+   run and ``signoff sim --schematic``); capacitance-only extraction leaves
+   the sinks' operating point as it is. Counting the whole transient vector
+   failed first, because ngspice cannot expand a list that long.
+
+Model bins of the buffer's units
+   With jq_ifbuf drawn, the buffer's loss from the load nodes to the IF pins
+   differed between its schematic and its extraction by 0.09 dB at tt and
+   0.38 dB at ff_hot. The schematic's followers were units of w=20, which
+   the drawn fingers of w=5 replace, and the kit bins the lvt model by
+   width: at ff and 125 C a w=20 device has a gmbs/gm of 0.057 against
+   0.042 for a w=5 finger. The schematic now holds units of the drawn
+   fingers, sixteen followers of w=5 and twenty sinks of w=10 a side and a
+   diode of two sink units, and the loss agrees within 0.002 dB at tt and
+   ff_hot (``signoff sim signoff/jq_ifbuf.toml conversion --corner
+   tt,ff_hot``, with and without ``--schematic``). The limiter's units keep
+   the schematic's widths in parallel and gave the same gain drawn and as a
+   schematic (above).
+
+LO limiter stalled at ss_cold on the drawn macro
+   With every block drawn, the gain at ss_cold fell to -53.2 dB at the load
+   nodes in the whole-macro run, while each block's own run passed; no
+   block run held the drawn input cell to the gain, because its own row is
+   the power-down current. Runs of the conversion deck with one block drawn
+   at a time (jq_lo_input or jq_bias with jq_core, the others schematics)
+   showed the cause. At ss, -40 C and 1.62 V the self-biased first stage
+   gave 0.22 Vpp from the 0.2 Vpp LO (0.28 Vpp as a schematic) and the
+   second stage 0.52 Vpp between 0.55 and 1.07 V (0.87 Vpp), which no longer
+   flipped the driver's third stages against their keepers, so the quad
+   gates stood still (0.9 mVpp). The standard pfet's threshold there left
+   both inverters near weak inversion, with a gain near 1 at the LO, and
+   the input cell's wiring took the rest. Weaker keepers made the driver
+   switch with a gate swing anywhere from 0.05 to 0.76 Vpp depending on
+   their exact sizes, and no keepers at all left it stalled, so the keepers
+   were left as they are. The inverters' pfets are now pfet_01v8_lvt of
+   w=4, whose length was chosen by runs of the schematic at ss_cold and of
+   power-down at ff_hot:
+
+   ======= ================== ================= ==================== =========
+   Length  first stage, Vpp   second stage, Vpp pd current, ff_hot   supply, tt
+   ======= ================== ================= ==================== =========
+   0.35    1.20               1.66              5.68 uA (drawn)      3.89 mA
+   0.5     0.91               1.65              0.88 uA              3.80 mA
+   0.7     0.63               1.64              0.35 uA              3.75 mA
+   1.0     0.40               1.52              0.22 uA              3.73 mA
+   ======= ================== ================= ==================== =========
+
+   Under pd the second stage's pfet is off, and at l=0.35 the four leaked
+   5.5 uA at ff_hot, over the limit of 5 uA. At l=0.5, drawn, the whole-macro
+   conversion bench gives 9.08 dB at the load nodes at ss_cold, the
+   power-down current is 0.91 uA at ff_hot, the supply current at tt rises
+   from 3.79 to 3.87 mA, and the limiter keeps a phase margin of 68.9 deg
+   at ss_cold (``signoff sim signoff/jarrah_quad.toml conversion sleep
+   limiter_loop`` at the four corners, before the IF buffer's schematic
+   change above). The whole-macro run holds the drawn input cell to the
+   gain at every corner from now on.
+
+Top cell and its wiring
+   layout/jarrah_quad.tcl sources every block script into one Magic session,
+   so that the generated device cells of two blocks never share a name, and
+   finds each block's pins by their labels. The first draft drew its wires
+   into the block last looked up, because a look-up loads the block; and
+   findlabel moves the box only when the box was set in the loaded cell.
+   Each look-up now sets the box in the block and loads the top cell again.
+   The top level's ideal wire capacitors cannot go into LVS either, so the
+   macro's run matches the layout against build/lvs/jarrah_quad.spice, which
+   ``make layout`` writes from cells/jarrah_quad.spice without its cw_
+   lines. Those capacitors now hold each inter-block net's capacitance in
+   the top cell's flat extraction less that of its block ports, and
+   tests/top_wiring.test holds them within 10% or 2 fF of it. The first
+   estimates were 12 fF on each LO line, 8 fF on each output and 15 to 20 fF
+   on the bias lines; the extraction gives 5.0 and 5.3 fF on lo_gp and lo_gn
+   (the nbias route crosses lo_gn), 0.4 and 0.3 fF on out_p and out_n, and
+   8.3, 0.2, 6.2 and 7.3 fF on vgm, vbleed, vlo_dc and nbias.
+
+LO applied to an enabled macro (R4-2)
+   The lo_start bench keeps pd low from the operating point, with the
+   limiter idle and the quad gates at vlo_dc, and starts the LO sine from
+   zero at 50 ns; the first edges reach the quad gates through the coupling
+   capacitors before the gates' DC settles. It prints the quad gates' peak
+   and lowest voltage over the run, their highest level in steady switching
+   over the last 50 ns, and the switches' highest V_GS and V_GD, with the
+   quad's source and drain nodes from the macro's flat extraction. From
+   ``make characteristics``:
+
+   ======== ========== ========== ================= ============ ============
+   Corner   gate peak  gate low   steady high level highest V_GS highest V_GD
+   ======== ========== ========== ================= ============ ============
+   tt       1.99 V     0.44 V     1.60 V            1.11 V       0.96 V
+   ss_cold  1.88 V     0.44 V     1.53 V            1.11 V       0.97 V
+   ss_hot   1.99 V     0.68 V     1.69 V            1.23 V       1.13 V
+   ff_hot   2.15 V     0.51 V     1.74 V            1.11 V       1.00 V
+   ======== ========== ========== ================= ============ ============
+
+   The first swing lifts the gates 0.31 to 0.41 V above their steady high
+   level, but the source node follows the conducting switch, so V_GS and
+   V_GD stay at 1.23 V or less, under the 1.95 V to which the kit documents
+   its 1.8 V devices, and no repair was needed. The gate to body voltage
+   reaches the gates' peak, 2.15 V at ff_hot.
+
+Characteristics of the drawn macro
+   ``make characteristics`` runs five benches on the macro's flat extraction
+   at the four corners, outside CI (compression, lo_drive, feedthrough,
+   supply_ripple and lo_start in signoff/jarrah_quad_macro.toml). Their
+   figures are in the datasheet. The feedthrough and supply benches run the
+   nominal circuit, whose layout is symmetric, so their differential figures
+   are floors of the extraction's small asymmetries and not a prediction of
+   a part with mismatch; the common-mode figures are real. The IF pins
+   follow a supply ripple in common mode at about -1 dB, because the loads
+   hang from vdd and the followers track them; an IF stage after the macro
+   must reject common mode, or the supply must be clean at the IF.
+
+Model against the two-tone runs at the crossings (R4-1)
+   ``make crossing-linearity`` runs the twotone bench (two tones of -25 dBm
+   available, 1 MHz apart, reltol=1e-4) and the linearity bench (the
+   model, fitted at the same corner) at the four crossings of the
+   specification's ranges, which played no part in choosing the model's fit
+   span. IIP3 in dBm of available power, with the model less the
+   transistors:
+
+   ============== ============ ====== ====== ============ ====== ======
+   Crossing       IF pins,     model  model  load nodes,  model  model
+                  transistors         less   transistors         less
+   ============== ============ ====== ====== ============ ====== ======
+   ss_hot_high    -0.89        -1.19  -0.29  -0.54        -0.92  -0.38
+   ff_hot_low_vdd 1.30         1.18   -0.12  1.49         1.26   -0.23
+   ff_cold_high   -0.02        -0.37  -0.35  0.29         -0.32  -0.61
+   ss_cold_low    1.88         1.67   -0.21  2.28         1.76   -0.52
+   ============== ============ ====== ====== ============ ====== ======
+
+   The model lies within 0.61 dB of the transistors at every crossing, at
+   both places, and below them, so it errs on the safe side; no entry passes
+   1 dB. These runs were made on the tree of commit cf90cfa, with jq_core
+   drawn and the other blocks as schematics, except the two-tone run at
+   ff_cold_high and both runs at ss_cold_low, which started after the first
+   drawn LO cells were merged (commit a09f530) and simulate those too; each
+   pair of model and transistors shares its netlist. They were not run
+   again on the drawn blocks of this release. A second round on this
+   release was stopped: the linearity bench then failed at ss_hot_high on
+   the LO port's negative conductance (below).
+
+LO input conductance below zero
+   In the CI run of commit bdc7e75 the linearity bench stopped at ss_cold,
+   and in the crossing runs at ss_hot_high: the small-signal conductance of
+   the LO port read -4.0 uS at ss_cold and -5.1 uS at ss_hot_high, about
+   -250 kohm and -200 kohm, and the port measurement refused a negative
+   conductance as a misread. The limiter's self-biased first stage, with its
+   lvt pfets, is an active input, and a conductance of that size is tiny
+   against the 10 mS of the 100 ohm LO source, which still drives the port
+   firmly.
+   The LO port is now measured as an active port, which may show a negative
+   conductance, and the RF port and the model's switch input stay passive;
+   tests/model.test holds both kinds.

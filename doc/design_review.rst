@@ -10,6 +10,10 @@ runs on transistors at the four corners, and that round found R2-1 to R2-5.
 The release in which both sign-off runs read SIGNOFF PASS was reviewed by
 reading, by operating points and DC sweeps at ss_hot, by a separate two-tone
 deck and by a CI run pinned to two cores, and that round found R3-1 to R3-6.
+The release that halved the sign-off's CPU time was reviewed by reading what
+changed, by a CI run pinned to two cores, by a separate two-tone deck, by
+corners outside the project's set and by mode changes, and that round found
+R4-1 and R4-2, which the release that draws every block answers.
 Each finding is kept below with the run or test that covers it and its state
 in this release. A state names the run that showed it; "the sign-off run" is
 ``signoff run signoff/jarrah_quad.toml`` of this release and "the core's
@@ -302,3 +306,34 @@ bench or part does not exist yet, and such an item stands in
        one deck runner in tcl/jqmeasure.
      - reading; tests/deck.test
      - Fixed.
+   * - R4-1
+     - The model's transconductor cubic is fitted over a span that was chosen
+       by its agreement with ``make twotone`` at the four corners, so no
+       transistor run that played no part in the choice checked the model's
+       IIP3.
+     - moderate
+     - The model's IIP3 at the IF pins and the load nodes recorded against
+       the transistors' two-tone run at the four crossings of the
+       specification's ranges.
+     - ``make crossing-linearity``; the table in the design notes
+     - Met on the release before the blocks were drawn: the model lies within
+       0.61 dB of the transistors at the four crossings, at both places, and
+       below them. Not run again on the drawn blocks. Design notes, "Model
+       against the two-tone runs at the crossings (R4-1)".
+   * - R4-2
+     - An LO applied to a macro that is already enabled lifted the quad gates
+       to 2.115 V at ff_hot for about 10 ns, because the coupling capacitor
+       carries the whole first swing before the gate's DC settles; the
+       switches' V_GS and V_GD in that event were not measured.
+     - moderate
+     - A bench that starts the LO on an enabled macro and prints the quad
+       gates' peak and the switches' highest V_GS and V_GD at the four
+       corners, stated in the datasheet.
+     - lo_start bench of ``make characteristics``; datasheet
+     - Met. On the macro's flat extraction the gates peak at 1.88 to 2.15 V
+       (ff_hot), 0.31 to 0.41 V above their steady high level, and the
+       switches' V_GS and V_GD stay at 1.23 V and 1.13 V or less (ss_hot),
+       under 1.95 V, so the driver needed no repair. Design notes, "LO
+       applied to an enabled macro (R4-2)"; datasheet, "Receiver
+       characteristics".
+
