@@ -161,7 +161,11 @@ taken over the four corners.
 Characteristics
 ---------------
 
-Each figure names its source: "extraction" for jq_core extracted from its
+This table still holds the figures of the release in which only jq_core was
+drawn, with the other blocks as schematics; it has not yet been brought up to
+date from the sign-off runs of this release, whose figures with every block
+drawn stand in the README's results and, for the macro's flat extraction, in
+the receiver characteristics below. Each figure names its source: "extraction" for jq_core extracted from its
 layout (capacitance only) with the other blocks as schematics, "schematic"
 for a schematic estimate, and "model" for the Verilog-A model. The runs are
 ``signoff run signoff/jarrah_quad.toml`` of this release (the sign-off run),
@@ -403,7 +407,30 @@ of the specification and are not checked in CI.
      - 75.5
      - 94.6
      - dB
-@SUPPLY_ROWS@
+   * - Supply ripple at the IF pins, differential, 10 mV at 100 kHz
+     - -108.6
+     - -106.0
+     - -105.5
+     - -118.0
+     - dB
+   * - Supply ripple at the IF pins, common mode, 10 mV at 100 kHz
+     - -1.1
+     - -1.4
+     - -1.1
+     - -0.9
+     - dB
+   * - Supply ripple at the IF pins, differential, 10 mV at 4 MHz
+     - -110.6
+     - -96.1
+     - -102.2
+     - -113.5
+     - dB
+   * - Supply ripple at the IF pins, common mode, 10 mV at 4 MHz
+     - -0.9
+     - -1.0
+     - -1.0
+     - -0.8
+     - dB
    * - Quad gates' peak as the LO starts on an enabled macro
      - 1.99
      - 1.88

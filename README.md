@@ -17,9 +17,11 @@ macro and the I/Q variant reuse. A beta-multiplier
 bias with start-up and enable, and an nfet_01v8_lvt source-follower IF buffer
 complete the macro. A power-down pin stops all current but leakage. A
 3 pF kit capacitor across the load nodes keeps the sum product and the LO
-ripple out of the IF buffer. jq_core, the transconductor, quad, loads and
-their capacitors, is drawn common-centroid in Magic and signed off on its
-extraction. A Verilog-A model of the core and the buffer, fitted at each
+ripple out of the IF buffer. Every block is drawn in Magic from the kit's
+device generators with the matching that it needs and signed off on its own
+extraction, and the top cell places the five blocks, wires them and is
+handed over as a hard macro of 171.4 um by 191.05 um with a LEF of class
+BLOCK. A Verilog-A model of the core and the buffer, fitted at each
 corner from block simulations of the transistors, gives the third-order
 intercept. jarrah-quad has no digital logic: pd drives the blocks' enables
 directly, so there is no RTL, Icarus testbench or OpenROAD flow. The
@@ -45,174 +47,215 @@ datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-The figures below come from `signoff run signoff/jarrah_quad.toml` (the
-sign-off run) and `signoff run signoff/jq_core.toml` (the core's run) of this
-release, as called by `make check` in the CI run below, at the four corners of the
-specification: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C),
-ss_hot (1.62 V, 125 C, low R and C) and ff_hot (1.98 V, 125 C, low R and C).
-The worst corner is given, with the spread over the corners.
+The figures below come from the sign-off runs of this release, as called by
+`make check` in the CI run below, at the four corners of the specification:
+tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V,
+125 C, low R and C) and ff_hot (1.98 V, 125 C, low R and C). The worst
+corner is given, with the spread over the corners.
 
-jq_core is drawn, and every deck of both runs simulates the jq_core netlist
-that Magic extracts from the layout in the same run (capacitance only), with
-the limiter cells, the bias and the IF buffer as schematics. The noise bench is the
-exception: its estimator sorts each device's noise by the schematic's
-instance names, so it simulates jq_core's schematic and adds every
-capacitance of the core's extraction between named nets on the schematic's
-nodes, couplings kept, without the metal3 to metal4 overlap over each MIM
-that Magic counts again beside the MIM device. The wiring of the unit source
-nodes and resistor middle nodes, which have no name in the extraction and no
-node in the schematic, is left out and printed as `wire_unnamed_ff`.
-signoff labels a figure "on the schematic" whenever any block of its netlist
-is a schematic, so its table says so for the rows below that use the
-extracted core too; the core's run, which holds the gain row on the extracted
-core with no other row, says "extracted netlists".
+`signoff run signoff/jarrah_quad.toml` (the sign-off run) holds the whole
+macro to every row of the specification. It lists the five drawn blocks with
+their layouts, so every deck of it simulates the netlists that Magic extracts
+from the blocks' layouts in the same run (capacitance only), joined by
+`cells/jarrah_quad.spice`, whose wire capacitors hold the top cell's extracted
+wiring between the blocks. The noise bench is the exception: its estimator
+sorts each device's noise by the schematic's instance names, so it simulates
+every block's schematic and adds every capacitance of the core's extraction
+between named nets on the schematic's nodes, couplings kept, without the
+metal3 to metal4 overlap over each MIM that Magic counts again beside the MIM
+device. Each drawn block also has a run of its own (`signoff run
+signoff/BLOCK.toml`, kind analog) that holds it to DRC in KLayout's deck and
+in Magic, to LVS against its schematic and to one row on its extraction with
+the drawn core, and the top cell's run (`signoff run
+signoff/jarrah_quad_macro.toml`) holds the whole macro to DRC, LVS, the LEF
+check and the typical gain on its flat extraction.
 
-| Row | Limit | Result, worst corner | Range over corners | Netlist of jq_core |
+| Row | Limit | Result, worst corner | Range over corners | Netlist |
 |---|---|---|---|---|
-| conversion gain to the IF pins, tt (function_tt) | at least 3 dB | 7.28 dB | tt only | extracted |
-| conversion gain to the IF pins (function) | at least 3 dB | 5.74 dB at ss_hot | 5.74 to 7.69 dB | extracted |
-| voltage conversion gain at the load nodes (gain) | at least 6 dB | 7.11 dB at ss_hot | 7.11 to 9.05 dB | extracted, in both runs |
-| DSB noise figure at 4 MHz (nf_dsb) | at most 15 dB | 9.98 dB at ss_hot | 7.68 to 9.98 dB | schematic with extracted wiring, estimate |
-| DSB noise figure at 500 kHz (nf_dsb_500k, stretch) | at most 18 dB | 10.45 dB at ss_hot | 8.09 to 10.45 dB | schematic with extracted wiring, estimate |
-| IIP3 at the IF pins (iip3) | at least -8 dBm | -0.79 dBm at ss_hot | -0.79 to 3.07 dBm | model, fitted on the extracted core |
-| model against transistors (model_gain) | at most 0.5 dB | 0.17 dB at ff_hot | 0.07 to 0.17 dB | model against extracted |
-| wake-up (wake) | at most 2 us | 0.56 us at ss_cold | 0.44 to 0.56 us | extracted |
-| power-down current with LO (pd_current) | at most 5 uA | 0.16 uA at ff_hot | 0.0002 to 0.16 uA | extracted |
-| LO leakage, worst of 20 mismatch samples (lo_leakage) | at most -55 dBm | -82.9 dBm at tt (sample 8) | tt only | extracted |
-| supply current (supply, supply_stretch) | at most 6 mA, stretch 4 mA | 3.71 mA | tt only | extracted |
-| bias start-up (bias_startup) | at most 1 us | 0.053 us at ss_cold | 0.027 to 0.053 us | extracted |
-| limiter phase margin (limiter_pm) | at least 45 deg | 71.3 deg at ss_hot | 71.3 to 88.6 deg | not in the bench |
+| conversion gain to the IF pins, tt (function_tt) | at least 3 dB | 7.39 dB | tt only | extracted blocks |
+| conversion gain to the IF pins (function) | at least 3 dB | 5.75 dB at ss_hot | 5.75 to 7.73 dB | extracted blocks |
+| voltage conversion gain at the load nodes (gain) | at least 6 dB | 7.12 dB at ss_hot | 7.12 to 9.08 dB | extracted blocks |
+| DSB noise figure at 4 MHz (nf_dsb) | at most 15 dB | 9.95 dB at ss_hot | 7.68 to 9.95 dB | schematics with the core's extracted wiring, estimate |
+| DSB noise figure at 500 kHz (nf_dsb_500k, stretch) | at most 18 dB | 10.41 dB at ss_hot | 8.06 to 10.41 dB | schematics with the core's extracted wiring, estimate |
+| IIP3 at the IF pins (iip3) | at least -8 dBm | -1.34 dBm at ss_hot | -1.34 to 3.12 dBm | model, fitted on the extracted blocks |
+| model against transistors (model_gain) | at most 0.5 dB | 0.18 dB at ff_hot | 0.10 to 0.18 dB | model against the extracted blocks |
+| supply current (supply, supply_stretch) | at most 6 mA, stretch 4 mA | 3.87 mA | tt only | extracted blocks |
+| wake-up (wake), power-down current (pd_current), LO leakage (lo_leakage), bias start-up (bias_startup), limiter phase margin (limiter_pm) | 2 us, 5 uA, -55 dBm, 1 us, 45 deg | not finished in the whole-macro run when this was written; see below | | extracted blocks |
+
+Each block's run and the top cell's run hold one row on the drawn block:
+
+| Run | Row | Limit | Result, worst corner | Range over corners | Netlist |
+|---|---|---|---|---|---|
+| `signoff/jq_core.toml` | gain | at least 6 dB | 7.13 dB at ss_hot | 7.13 to 9.09 dB | jq_core extracted |
+| `signoff/jq_lo_input.toml` | pd_current | at most 5 uA | 0.88 uA at ff_hot | 0.00025 to 0.88 uA | jq_lo_input and jq_core extracted |
+| `signoff/jq_lo_driver.toml` | gain | at least 6 dB | 7.12 dB at ss_hot | 7.12 to 9.08 dB | jq_lo_driver and jq_core extracted |
+| `signoff/jq_ifbuf.toml` | function | at least 3 dB | 5.75 dB at ss_hot | 5.75 to 7.73 dB | jq_ifbuf and jq_core extracted |
+| `signoff/jq_bias.toml` | bias_startup | at most 1 us | 0.065 us at ss_cold | 0.032 to 0.065 us | jq_bias and jq_core extracted |
+| `signoff/jarrah_quad_macro.toml` | function_tt | at least 3 dB | 7.39 dB | tt only | the macro extracted flat |
 
 The model's parameters come from block simulations of the run's own netlist
-at the same corner, inside the linearity and model benches (`benches/model_fit.tcl`).
-The linearity bench also prints the model's IIP3 at the load nodes (-0.45
-dBm at worst, ss_hot) and the RF and LO input impedances. The linearity_records
-bench, which `make plots` runs, writes the model's two-tone and
-IF-frequency records for the datasheet's plots.
+at the same corner, inside the linearity and model benches
+(`benches/model_fit.tcl`). The linearity bench also prints the model's IIP3
+at the load nodes (-0.98 dBm at worst, ss_hot) and the RF and LO input impedances. The
+noise figure is an estimate, because ngspice has no periodic noise analysis.
+The noise bench combines .noise runs at a steady point (quad gates held at
+the LO high and low levels measured in a transient) and at the crossing
+level, weighted by the switching window. The supply current at the other
+corners is 2.80 mA (ss_cold), 5.03 mA (ss_hot) and 5.73 mA (ff_hot); the specification bounds it at tt only. The
+core's run prints the IF buffer's sink margin V_DS - V_DSAT on the buffer's
+schematic, 0.17 V at worst (ss_hot); the extraction is capacitance only, so the
+drawn buffer keeps the same operating point.
 
-The noise figure is an estimate, because ngspice has no periodic noise
-analysis. The noise bench combines .noise runs at a steady point (quad gates
-held at the LO high and low levels measured in a transient) and at the
-crossing level, weighted by the switching window. The supply current at the
-other corners is 2.69 mA (ss_cold), 4.92 mA (ss_hot) and 5.60 mA (ff_hot);
-the specification bounds it at tt only. The conversion bench also prints the
-IF buffer's sink margin V_DS - V_DSAT, 0.18 V at worst (ss_hot). The four
-planted faults of the sign-off run and the layout fault of the core's run
-are caught. One of them, `tests/faults/gm_replica_full_unit.patch`, draws
-the Gm replica as a whole unit in place of half of one; the switches are
-then left with a quarter of their rest current and clip on small signals,
-and the model's IIP3 falls to -14.4 dBm at tt and -15.4 dBm at ss_cold.
+The planted faults are caught: in the sign-off run the LO pair crossed in the
+core's generator, cell and layout (function_tt), the Gm replica drawn as a
+whole unit in the bias's generator, cell and layout (iip3, the model's IIP3
+falls to -14.4 dBm at tt on the drawn bias (a single linearity run of the faulted copy)) and the doubled switching window in the noise
+estimator (its known-answer test); in the bias's run the start-up device left
+unconnected (bias_startup); in the core's run one load resistor drawn a
+segment short (LVS).
 
-The noise bench also prints the design margins of the plan. The conducting
-switch keeps V_DS - V_DSAT - 0.1 V of at least 0.055 V, and the Gm device
-keeps V_DS - V_DSAT of at least 0.045 V at the LO crossing, both at ss_hot.
-The quad gates stay between -0.17 V (ss_hot) and 1.73 V (ff_hot) through
-power-down and wake-up.
+The noise bench also prints the design margins of the plan: the conducting
+switch keeps V_DS - V_DSAT - 0.1 V of at least 0.032 V, and the Gm
+device keeps V_DS - V_DSAT of at least 0.013 V (both at ss_hot) at the LO crossing. The
+quad gates stay between -0.18 V and 1.60 V at tt (wake run; the other corners had not finished) through power-down
+and wake-up.
 
-Outside the sign-off run, `make twotone` runs two tones of -25 dBm available
-each, 1 MHz apart, on the extracted core at the four corners, and `make
-crossings` runs each block's shortest bench at the four crossings of the
-specification's ranges (ss with high R at 125 C and 1.62 V, ff with low R at
-125 C and 1.62 V, ff with high R at -40 C and 1.98 V, ss with low R at -40 C
-and 1.98 V). Their figures are recorded in `doc/design_notes.rst`.
-In the two-tone runs the IIP3 at the IF pins is -0.11 dBm at worst (ss_hot)
-and 1.78 dBm at tt, and at the load nodes -0.38 dBm at worst (ss_cold); the
-IF pins lie within 0.46 dB of the load nodes at every corner. The model lies
-within 0.80 dB of them at every corner, at both places; its transconductor
-cubic is fitted over the small-signal span, which was chosen by that
-agreement (design notes, R3-4). At the crossings every row held, with the
-gain at the load nodes at 7.69 dB or more, the IF buffer's sink margin at
-0.22 V or more, and the stretch supply row missed only at ff with 1.62 V and
-125 C (4.82 mA), which the specification bounds at tt alone.
+The characteristics that a receiver team asks for are run by `make
+characteristics` on the macro's flat extraction at the four corners, outside
+CI, and are given with their curves in the datasheet: the input 1 dB
+compression point, the gain against LO amplitude, the LO-to-IF and RF-to-IF
+feedthrough, the supply rejection, and the quad gates' peak when the LO
+starts on an enabled macro. `make twotone` (two tones of -25 dBm 1 MHz apart
+at the four corners), `make crossings` (each block's shortest bench at the
+four crossings of the specification's ranges) and `make crossing-linearity`
+(the model against the two-tone runs at the crossings) are recorded in
+`doc/design_notes.rst`, with the release that each ran on.
 
-CI, `.ci/run` on a clean clone beside the checkout with an empty HOME and
-pinned to two cores (`taskset -c 0,1 bash .ci/run`), was green in 21.9
-minutes of wall time and took 42.6 CPU-minutes (user plus system) at commit
-d3f9a0c; the figures above are those of that run. Its circuits, benches and
-settings are those of this release. The CPU time of each run folder, from
-the CI run of commit da25e19 with the same benches, is tabled in
-`doc/design_notes.rst`.
+CI of the final commit, `.ci/run` on a clean clone beside the checkout with
+an empty HOME, pinned to four cores (`taskset -c 0-3`) while the supply
+ripple runs used the other four, passed the tests (204) and every block run
+and the top cell's run with SIGNOFF PASS; its whole-macro run had finished the
+conversion, linearity, noise and model benches at the four corners (figures
+above) and was still running when this was written. The wake, power-down,
+leakage, start-up and limiter rows are those of that run once it ends. An
+earlier CI run pinned to two cores (commit bdc7e75) passed every block run
+and the top cell's run in 26.5 minutes and stopped in the whole-macro run,
+whose linearity bench refused the LO port's negative conductance at ss_cold
+(design notes, "LO input conductance below zero"). Neither run was made on a
+quiet machine, so their times are not the budget's measure; the CPU time per
+run folder is recorded in `doc/design_notes.rst`, and the whole CI's CPU
+time with every block drawn has not been measured on a quiet machine yet.
 
-`signoff/pending` holds no row of either sign-off run. It lists, under keys
-of the project's own that signoff does not judge, the parts that are not
-built yet: the layouts, configurations and locked rows of jq_lo_input,
-jq_lo_driver, jq_bias, jq_ifbuf and the drawn top cell, and the I/Q pair.
+`signoff/pending` holds no row of any sign-off run. It lists, under a key of
+the project's own that signoff does not judge, the one part that is not built
+yet, the I/Q pair.
 
 ## Layout
 
-![jq_core](doc/jq_core_layout.png)
+![jarrah_quad](doc/jarrah_quad_layout.png)
 
-jq_core is drawn by `layout/jq_core.tcl` from the kit's device generators,
-and measures 100.8 um by 95.5 um, an area of 9625 um2 (jq_core.area_um2 in
-the core's run). The input capacitors and the vgm decoupling capacitor form
-the bottom row, with the gate bias resistors above them. The Gm units stand
-in two ABBA rows, mirrored, each unit over its own degeneration segment and
-with a dummy at each end. The bleed sources form two ABBA rows in one n-well.
-The quad's 32 units stand in two rows (ABCDABCD DCBADCBA over CDABCDAB
-BADCBADC), so that all four switch centroids coincide and each LO phase and
-each output see the same neighbours. In each row the drains run on the outer
-tracks and the outputs on the inner ones, with the outputs swapped between
-the rows and a vss track on each side of each row, so that each drain lies
-beside each output once; `tests/core_symmetry.test` reads the extraction of
-`make extract` and holds the four drain-output couplings within 0.5 fF of
-each other (11.08 to 11.23 fF) and the two outputs' LO couplings within
-0.3 fF (1.763 and 1.738 fF). The loads are interdigitated (dummy, P,
-N, N, P, dummy), and the filter capacitors sit symmetrically beside the quad.
-The LO lines leave at the top edge and never cross the RF or gate wiring, so
-no shield was needed. The extraction of the core's run finds no capacitance
-from lo_gp or lo_gn to rf_p, rf_n or the Gm gates. `make picture` renders the layout to the PNG
-above.
+The top cell, drawn by `layout/jarrah_quad.tcl`, measures 171.4 um by
+191.05 um, an area of 32745 um2 (jarrah_quad.area_um2 in the top cell's
+run). It places jq_core low on the macro's axis with RF entering at the
+bottom edge on metal4, and above it, on the same axis, jq_ifbuf, jq_lo_driver
+and jq_lo_input, whose LO inputs enter at the top edge. jq_bias stands to the
+right of the core. The core's outputs run straight up into the buffer, and
+the two LO lines come down beside the buffer and step in to the core's gates,
+mirrored, with equal lengths; no LO route passes over the RF or Gm gate
+wiring. The IF outputs leave on metal2 at the left and right edges, under the
+LO lines. vss and vdd run as 3 um metal3 straps down both sides, vss outside
+with substrate taps along it and a tapped metal1 rail along the bottom edge,
+vdd inside with a metal2 rail along the top edge, and every block's rails
+reach them. Every port is a labelled pin on the macro's edge, and `lef write
+-pinonly` gives a LEF of class BLOCK (`build/layout/jarrah_quad.lef`) with
+every other shape as an obstruction on li1 to metal4.
+
+Each block is drawn by its own script, which the top cell's script sources
+into the same Magic session, so that the generated device cells of two blocks
+never share a name:
+
+| Block | Size | Matching |
+|---|---|---|
+| jq_core | 100.8 x 95.5 um | Gm units in two mirrored ABBA rows, each over its own degeneration segment, with dummies; bleed sources in two ABBA rows in one n-well; the quad's 32 units in two rows (ABCDABCD DCBADCBA over CDABCDAB BADCBADC), all four switch centroids together; interdigitated loads; drains on the outer tracks and outputs on the inner ones, swapped between the rows, with vss tracks beside each row |
+| jq_lo_input | 92.0 x 25.95 um | the p and n chains mirrored about the axis with the same units and wiring; the pd inverter on the axis; the feedback resistors in identical rows |
+| jq_lo_driver | 92.0 x 27.8 um | the chains mirrored; the cross-coupled keepers on the axis beside the chains they drive; coupling and shunt MIMs mirrored, with equal routes to lo_gp and lo_gn |
+| jq_bias | 47.6 x 73.6 um | the 1:8 pair in one row with the single unit at the centroid; the pfet mirror units interdigitated, each replica under the units that feed it; resistor rows with end dummies; the start-up 15.6 um from the reference row |
+| jq_ifbuf | 60.05 x 23.3 um | followers (dummy, p n n p p n n p, dummy) and sinks (dummy, p n n p p n n p p n, diode, n p p n n p p n n p, dummy) in two interdigitated rows, the nbias diode at the centre of the sinks |
+
+`tests/core_symmetry.test` reads the core's extraction of `make extract` and
+holds its four drain-output couplings within 0.5 fF of each other and its two
+outputs' LO couplings within 0.3 fF, and `tests/top_wiring.test` holds the
+top level's wire capacitors within 10% or 2 fF of the top cell's flat
+extraction, less the capacitance of the block ports on each net. `make
+picture` renders the core and the macro to `doc/jq_core_layout.png` and
+`doc/jarrah_quad_layout.png`.
 
 ## Design files
 
 | Path | Contents |
 |---|---|
-| `cells/jarrah_quad.spice` | top level, connecting the blocks, with the estimated wire capacitance between them (hand-written) |
+| `cells/jarrah_quad.spice` | top level, connecting the blocks, with the wire capacitance of the top cell's extraction on each net between them (hand-written) |
 | `cells/jq_lo_input.spice`, `cells/jq_lo_driver.spice` | the LO limiter's input cell (first stages, second inverters, pd complement) and driver cell (output stages, keepers, coupling capacitors, gate bias, clamps) (hand-written) |
-| `cells/jq_ifbuf.spice` | IF buffer (hand-written) |
+| `cells/jq_ifbuf.spice` | IF buffer with the nbias diode, in units of the drawn fingers (hand-written) |
 | `cells/jq_gm.spice`, `jq_quad.spice`, `jq_load.spice`, `jq_core.spice`, `jq_bias.spice` | transconductor with bleed, switching quad, loads, the drawn core with its filter and decoupling capacitors, and the bias; typed out by `cells/make_cells.tcl` from its size parameters, because they repeat unit devices |
-| `layout/jq_core.tcl` | Magic script that draws jq_core from the kit's device generators and writes `build/layout/jq_core.gds`; its sizes are set once at its top, under the names of `cells/make_cells.tcl` |
-| `layout/render.py` | renders the built layout to `doc/jq_core_layout.png` with KLayout's Python module |
+| `layout/jq_core.tcl`, `jq_lo_input.tcl`, `jq_lo_driver.tcl`, `jq_bias.tcl`, `jq_ifbuf.tcl` | one Magic script a block, drawing it from the kit's device generators into `build/layout/BLOCK.gds`; sizes set once at the top of each |
+| `layout/jarrah_quad.tcl` | the top cell: the five blocks in one session, their wiring, the supply straps and the pins, written to `build/layout/jarrah_quad.gds` with its LEF |
+| `layout/draw.tcl` | the drawing helpers that the scripts share (areas, vias, taps, pins, placement) |
+| `layout/render.py` | renders a built layout to a PNG with KLayout's Python module |
 | `model/jq_mixer.va` | Verilog-A model of jq_core and the IF buffer, compiled by OpenVAF into `build/model/jq_mixer.osdi` |
-| `benches/` | ngspice decks, the shared source and load fixture, the Tcl noise and wake-up measurements, and the linearity and model benches with their shared parameter fit (`model_fit.tcl`) |
-| `tcl/jqmeasure/` | measurement package: the one deck runner of the noise and model benches, ngspice file readers, noise-figure estimator, switch-pair, slope, tone and wake-up measurements, the reader of extracted wiring capacitance, and the model's fits (odd-power and pair fits, small-signal parameters, intercept) |
-| `tests/` | tests of the measurement package; their inputs in `tests/cases/`, where two small decks are simulated into `build/cases` by `tests/make_cases.tcl` before each test run; the planted faults in `tests/faults/` |
-| `signoff/` | the two sign-off configurations, the copies of their locked limits and the open items |
+| `benches/` | ngspice decks, the shared source and load fixture, the Tcl noise, wake-up, start-up and characteristic measurements, and the linearity and model benches with their shared parameter fit (`model_fit.tcl`) |
+| `tcl/jqmeasure/` | measurement package: the deck runner, ngspice file readers, noise-figure estimator, switch-pair, slope, tone, wake-up and settling measurements, compression point and flat range of a sweep, the readers of extracted wiring capacitance, and the model's fits |
+| `tests/` | tests of the measurement package, the core's symmetry and the top level's wiring; their inputs in `tests/cases/`, where two small decks are simulated into `build/cases` by `tests/make_cases.tcl` before each test run; the planted faults in `tests/faults/` |
+| `signoff/` | the seven sign-off configurations, the copies of their locked limits and the open items |
 | `crossings/jarrah_quad.toml` | the crossing corners, kept outside `signoff/` so that the sign-off run does not take them |
-| `doc/` | datasheet, design review, design notes, the plots and the layout picture; `doc/plots.tcl` writes the plots |
+| `doc/` | datasheet, design review, design notes, the plots and the layout pictures; `doc/plots.tcl` writes the plots |
 
 ## Sign-off
 
 The project is signed off by `signoff`, a tool that the project needs and does
 not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands on the list of open items
-in `signoff/pending`, with its reason. There are two configurations:
-`signoff/jq_core.toml` (kind analog) holds the drawn core to DRC in KLayout's
-deck and Magic, to LVS against its schematic and to the gain row on its
-extraction, and `signoff/jarrah_quad.toml` (kind models) holds the whole
-macro to every row of the specification. Each includes its locked limits
-(`signoff/jq_core.limits.toml`, `signoff/jarrah_quad.limits.toml`).
+in `signoff/pending`, with its reason. There are seven configurations, each
+including its locked limits (`signoff/NAME.limits.toml`):
+
+| Configuration | Kind | Cells | Row |
+|---|---|---|---|
+| `signoff/jq_core.toml` | analog | jq_core | gain |
+| `signoff/jq_lo_input.toml` | analog | jq_lo_input, jq_core | pd_current |
+| `signoff/jq_lo_driver.toml` | analog | jq_lo_driver, jq_core | gain |
+| `signoff/jq_ifbuf.toml` | analog | jq_ifbuf, jq_core | function |
+| `signoff/jq_bias.toml` | analog | jq_bias, jq_core | bias_startup |
+| `signoff/jarrah_quad_macro.toml` | analog | jarrah_quad, flat, with its LEF | function_tt |
+| `signoff/jarrah_quad.toml` | models | the five drawn blocks | every row of the specification |
+
+A block's run lists the drawn core beside the block, so that its row is
+simulated on both extractions; the decks include the other blocks'
+schematics. The top cell's LVS matches it against `build/lvs/jarrah_quad.spice`,
+which `make layout` writes from `cells/jarrah_quad.spice` without its wire
+capacitors, because LVS refuses ideal capacitors and the layout holds that
+wiring itself.
 
 The test command is `make check`. It rebuilds and compares the generated
-cells, compiles the model, draws the layout, runs the measurement package's tests (`tclsh
-tests/all.tcl`) and then `signoff run signoff/jq_core.toml` and `signoff run
-signoff/jarrah_quad.toml`. `.ci/run` installs what it needs, prints the open
-items and runs `make check`.
+cells, compiles the model, draws the layout, extracts every drawn cell, runs
+the tests (`tclsh tests/all.tcl`) and then every sign-off run. `.ci/run`
+installs what it needs, prints the open items and runs `make check`.
 
 | Target | Action |
 |---|---|
 | `make build` | rebuilds the generated cells and compares them with the committed ones |
 | `make model` | compiles the Verilog-A model with OpenVAF |
-| `make layout` | draws jq_core into `build/layout/jq_core.gds` |
-| `make extract` | extracts the drawn core's capacitance with signoff, for the core's symmetry test |
-| `make picture` | renders the layout to `doc/jq_core_layout.png` |
+| `make layout` | draws every block and the top cell into `build/layout`, with the LEF, and writes the top level's LVS netlist |
+| `make extract` | extracts every drawn cell's capacitance with signoff, for the symmetry and wiring tests |
+| `make picture` | renders the core and the macro to `doc/jq_core_layout.png` and `doc/jarrah_quad_layout.png` |
 | `make sim` | conversion bench at one corner (`CORNER=tt` by default) |
 | `make interferer` | two -25 dBm interferers at ss_cold on the schematic, printing the lowest switch-pair feed |
 | `make twotone` | two -25 dBm tones 1 MHz apart at the four corners, printing the IIP3 and IM3 at the load nodes and the IF pins, and IM2 |
 | `make crossings` | each block's shortest bench at the four crossings, with a summary that fails on a failed run or a missed row (use `-j2` at most) |
-| `make test` | extracts the core, then runs the tests of the measurement package and the core's wiring symmetry test |
-| `make check` | all of the above that CI runs, then both sign-off runs |
-| `make plots` | runs the linearity_records bench at tt, the noise bench at ss_hot and the wakeup bench at tt, and writes the datasheet's plots (installs gnuplot-nox) |
+| `make crossing-linearity` | the twotone and linearity benches at the four crossings |
+| `make characteristics` | the compression, LO drive, feedthrough, supply ripple and LO start benches on the macro's flat extraction at the four corners |
+| `make test` | extracts every drawn cell, then runs the tests |
+| `make check` | all of the above that CI runs, then every sign-off run |
+| `make plots` | runs the linearity_records bench at tt, the noise bench at ss_hot and the wakeup bench at tt, and writes the datasheet's plots from them and from `make characteristics` (installs gnuplot-nox) |
 | `make pending` | prints the open items |
 
 ## Tools
