@@ -80,7 +80,10 @@ check and the typical gain on its flat extraction.
 | IIP3 at the IF pins (iip3) | at least -8 dBm | -1.34 dBm at ss_hot | -1.34 to 3.12 dBm | model, fitted on the extracted blocks |
 | model against transistors (model_gain) | at most 0.5 dB | 0.18 dB at ff_hot | 0.10 to 0.18 dB | model against the extracted blocks |
 | supply current (supply, supply_stretch) | at most 6 mA, stretch 4 mA | 3.87 mA | tt only | extracted blocks |
-| wake-up (wake), power-down current (pd_current), LO leakage (lo_leakage), bias start-up (bias_startup), limiter phase margin (limiter_pm) | 2 us, 5 uA, -55 dBm, 1 us, 45 deg | not finished in the whole-macro run when this was written; see below | | extracted blocks |
+| wake-up (wake) | at most 2 us | 0.63 us at ss_cold | 0.44 to 0.63 us | extracted blocks |
+| power-down current with LO (pd_current) | at most 5 uA | 0.91 uA at ff_hot | 0.0003 to 0.91 uA | extracted blocks |
+| LO leakage, worst of 20 mismatch samples (lo_leakage) | at most -55 dBm | -80.0 dBm (sample 2) in the 18 samples finished | tt only | extracted blocks |
+| bias start-up (bias_startup), limiter phase margin (limiter_pm) | 1 us, 45 deg | not finished in the whole-macro run when this was written | | extracted blocks; schematic of the first stage |
 
 Each block's run and the top cell's run hold one row on the drawn block:
 
@@ -117,7 +120,7 @@ segment short (LVS).
 The noise bench also prints the design margins of the plan: the conducting
 switch keeps V_DS - V_DSAT - 0.1 V of at least 0.032 V, and the Gm
 device keeps V_DS - V_DSAT of at least 0.013 V (both at ss_hot) at the LO crossing. The
-quad gates stay between -0.18 V and 1.60 V at tt (wake run; the other corners had not finished) through power-down
+quad gates stay between -0.20 V (ss_hot) and 1.74 V (ff_hot) through power-down
 and wake-up.
 
 The characteristics that a receiver team asks for are run by `make
@@ -136,8 +139,8 @@ an empty HOME, pinned to four cores (`taskset -c 0-3`) while the supply
 ripple runs used the other four, passed the tests (204) and every block run
 and the top cell's run with SIGNOFF PASS; its whole-macro run had finished the
 conversion, linearity, noise and model benches at the four corners (figures
-above) and was still running when this was written. The wake, power-down,
-leakage, start-up and limiter rows are those of that run once it ends. An
+above) and was still running when this was written. The start-up and limiter rows and
+the last two leakage samples are those of that run once it ends. An
 earlier CI run pinned to two cores (commit bdc7e75) passed every block run
 and the top cell's run in 26.5 minutes and stopped in the whole-macro run,
 whose linearity bench refused the LO port's negative conductance at ss_cold
