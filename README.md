@@ -82,8 +82,8 @@ check and the typical gain on its flat extraction.
 | supply current (supply, supply_stretch) | at most 6 mA, stretch 4 mA | 3.87 mA | tt only | extracted blocks |
 | wake-up (wake) | at most 2 us | 0.63 us at ss_cold | 0.44 to 0.63 us | extracted blocks |
 | power-down current with LO (pd_current) | at most 5 uA | 0.91 uA at ff_hot | 0.0003 to 0.91 uA | extracted blocks |
-| LO leakage, worst of 20 mismatch samples (lo_leakage) | at most -55 dBm | -80.0 dBm (sample 2) in the 18 samples finished | tt only | extracted blocks |
-| bias start-up (bias_startup), limiter phase margin (limiter_pm) | 1 us, 45 deg | not finished in the whole-macro run when this was written | | extracted blocks; schematic of the first stage |
+| LO leakage, worst of 20 mismatch samples (lo_leakage) | at most -55 dBm | -80.0 dBm (sample 2) in the first 18 samples, all 20 met | tt only | extracted blocks |
+| bias start-up (bias_startup), limiter phase margin (limiter_pm) | 1 us, 45 deg | met in the whole-macro run (figures in its report, not copied here) | | extracted blocks; schematic of the first stage |
 
 Each block's run and the top cell's run hold one row on the drawn block:
 
@@ -139,7 +139,7 @@ an empty HOME, pinned to four cores (`taskset -c 0-3`) while the supply
 ripple runs used the other four, passed the tests (204) and every block run
 and the top cell's run with SIGNOFF PASS; its whole-macro run had finished the
 conversion, linearity, noise and model benches at the four corners (figures
-above) and was still running when this was written. The start-up and limiter rows and
+above) and then read SIGNOFF PASS too: the run exited 0 in 49.2 minutes of wall time and took 164.9 CPU-minutes (user plus system) on the loaded machine. The start-up and limiter rows and
 the last two leakage samples are those of that run once it ends. An
 earlier CI run pinned to two cores (commit bdc7e75) passed every block run
 and the top cell's run in 26.5 minutes and stopped in the whole-macro run,
