@@ -20,6 +20,8 @@ xrf rf_p rf_n 0 jq_rf_source emf=0
 xlo lo_p lo_n 0 jq_lo_source amp=0.2 freq=429.92meg
 xdut vdd 0 pd rf_p rf_n lo_p lo_n if_p if_n jarrah_quad
 xload if_p if_n jq_if_load
+* device bypass, within 0.05 dB of full evaluation in the iip3
+.option bypass=1
 .tran 20p 0.25u 0 50p
 .save v(xdut.lo_gp) v(xdut.lo_gn)
 .control

@@ -10,7 +10,7 @@ proc load_gain {run} {
     global emf
     set times [dict get $run scale]
     set load [lmap p [dict get $run vectors out_p] n [dict get $run vectors out_n] {expr {$p - $n}}]
-    if {[catch {jqmeasure::tone $times $load 4e6 0.5e-6 1e-6} tone]} {
+    if {[catch {jqmeasure::tone $times $load 4e6 0.25e-6 0.5e-6} tone]} {
         fail "if tone: $tone"
     }
     expr {[dict get $tone amplitude] / $emf}
@@ -24,7 +24,9 @@ $rf_source
 xlo lo_p lo_n 0 jq_lo_source amp=0.2 freq=429.92meg
 xdut vdd 0 pd rf_p rf_n lo_p lo_n if_p if_n jarrah_quad
 xload if_p if_n jq_if_load
-.tran 20p 1u 0 50p
+* device bypass, within 0.02 dB of full evaluation
+.option bypass=1
+.tran 20p 0.5u 0 50p
 .save v(xdut.lo_gp) v(xdut.lo_gn) v(xdut.out_p) v(xdut.out_n)
 .control
 run
@@ -62,7 +64,7 @@ rlo_p lo_src_gp lo_gp 50
 rlo_n lo_src_gn lo_gn 50
 nmix vdd 0 rf_p rf_n lo_gp lo_gn out_p out_n if_p if_n jqm
 xload if_p if_n jq_if_load
-.tran 20p 1u 0 50p
+.tran 20p 0.5u 0 50p
 .control
 run
 linearize v(out_p) v(out_n)

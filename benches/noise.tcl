@@ -217,7 +217,9 @@ $wire_loads"
 # lo slope, levels and conversion gain from a transient
 set text [simulate transient "$sources
 xlo lo_p lo_n 0 jq_lo_source amp=0.2 freq=429.92meg
-.tran 20p 1u 0 50p
+* device bypass, within 0.02 dB of full evaluation
+.option bypass=1
+.tran 20p 0.5u 0 50p
 .save v(if_p) v(if_n) v(xdut.lo_gp) v(xdut.lo_gn) v(xdut.out_p) v(xdut.out_n)
 .control
 run
@@ -237,8 +239,8 @@ set times [dict get $wave scale]
 foreach name {vif vgate gp gn outp outn} {
     set $name [dict get $wave vectors $name]
 }
-set gain [expr {[dict get [jqmeasure::tone $times $vif 4e6 0.5e-6 1e-6] amplitude] / $emf}]
-set edges [jqmeasure::crossing_slope $times $vgate 0.9e-6 1e-6]
+set gain [expr {[dict get [jqmeasure::tone $times $vif 4e6 0.25e-6 0.5e-6] amplitude] / $emf}]
+set edges [jqmeasure::crossing_slope $times $vgate 0.4e-6 0.5e-6]
 set slope [dict get $edges slope]
 
 # gate levels: crossing level at the crossings, high and low levels as the
@@ -250,7 +252,7 @@ foreach time [dict get $edges times] {
 set crossing [expr {[tcl::mathop::+ {*}$levels] / [llength $levels]}]
 set window {}
 foreach time $times value $gp {
-    if {$time >= 0.9e-6} {
+    if {$time >= 0.4e-6} {
         lappend window $value
     }
 }

@@ -14,6 +14,7 @@ xlo lo_p lo_n 0 jq_lo_source amp=0.2 freq=429.92meg
 xdut vdd 0 pd rf_p rf_n lo_p lo_n if_p if_n jarrah_quad
 xload if_p if_n jq_if_load
 
+* no device bypass here: it moved the supply current of a few nA by 0.15 uA
 .tran 20p 150n 0 20p
 .save i(vdd) v(xdut.lo_gp) v(xdut.lo_gn)
 

@@ -16,6 +16,8 @@ xlo lo_p lo_n 0 jq_lo_source amp=0.2 freq=429.92meg
 xdut vdd 0 pd rf_p rf_n lo_p lo_n if_p if_n jarrah_quad
 xload if_p if_n jq_if_load
 
+* device bypass, within 0.3 ns of full evaluation
+.option bypass=1
 .save v(xdut.xbias.ns) v(xdut.xbias.kick)
 
 * the bias current is read as the drop across the beta multiplier's resistor

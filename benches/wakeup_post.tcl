@@ -10,11 +10,11 @@ set pd_time 0.2e-6
 set wake [jqmeasure::read_table [file join $folder wake.txt] -layout single]
 set steady [jqmeasure::read_table [file join $folder steady.txt] -layout single]
 
-# reference amplitude from the last two if periods of the powered-up run
+# reference amplitude from the last if period of the powered-up run
 set times [dict get $steady scale]
 set stop [lindex $times end]
 set reference [dict get [jqmeasure::tone $times [lindex [dict values [dict get $steady vectors]] 0] \
-    $if_frequency [expr {$stop - 2 / $if_frequency}] $stop] amplitude]
+    $if_frequency [expr {$stop - 1 / $if_frequency}] $stop] amplitude]
 
 set result [jqmeasure::wake_time [dict get $wake scale] [lindex [dict values [dict get $wake vectors]] 0] \
     $if_frequency $pd_time $reference]
