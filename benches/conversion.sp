@@ -18,9 +18,10 @@ xlo lo_p lo_n 0 jq_lo_source amp=0.2 freq=429.92meg
 xdut vdd 0 pd rf_p rf_n lo_p lo_n if_p if_n jarrah_quad
 xload if_p if_n jq_if_load
 
-* device bypass keeps the gains within 0.02 dB of full evaluation
+* device bypass and the 100 ps step keep the gains within 0.03 dB of full
+* evaluation at 50 ps
 .option bypass=1
-.tran 50p 0.5u 0 50p
+.tran 100p 0.5u 0 100p
 .save v(if_p) v(if_n) v(xdut.out_p) v(xdut.out_n) i(vdd)
 * one sink unit a side, by its name in the schematic. Where jq_ifbuf is
 * extracted, its devices are renumbered and these vectors stay empty

@@ -16,8 +16,8 @@ xlo lo_p lo_n 0 jq_lo_source amp=0.2 freq=429.92meg
 xdut vdd 0 pd rf_p rf_n lo_p lo_n if_p if_n jarrah_quad
 xload if_p if_n jq_if_load
 
-* device bypass, which left the wake time as it was and moved the gate
-* extremes by under 9 mV
+* device bypass and the 100 ps step leave the wake time as it was at 50 ps;
+* the gate extremes read up to 55 mV further out
 .option bypass=1
 .save v(if_p) v(if_n) v(xdut.lo_gp) v(xdut.lo_gn)
 
@@ -25,7 +25,7 @@ xload if_p if_n jq_if_load
 * the quad-gate extremes come from the wake run, power-down included
 .control
 set num_threads=1
-tran 100p 2.5u 0 50p
+tran 100p 2.5u 0 100p
 let gate_low = vecmin(v(xdut.lo_gp))
 let gate_low_n = vecmin(v(xdut.lo_gn))
 let gate_high = vecmax(v(xdut.lo_gp))
@@ -44,7 +44,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata wake.txt vif
 alter @vpd[pulse] = [ 0 0 0.2u 1n 1n 10u 20u ]
-tran 100p 0.5u 0 50p
+tran 100p 0.5u 0 100p
 linearize v(if_p) v(if_n)
 let vif = v(if_p) - v(if_n)
 wrdata steady.txt vif

@@ -926,3 +926,100 @@ LO input conductance below zero
    The LO port is now measured as an active port, which may show a negative
    conductance, and the RF port and the model's switch input stay passive;
    tests/model.test holds both kinds.
+
+Simulator settings, third round
+   With every block drawn, CI pinned to two cores on a clean clone with an
+   empty HOME (commit 8016e6e) was green but took 111 minutes of wall time
+   and 208.7 CPU-minutes, over the 75 minutes and 100 CPU-minutes that the
+   plan allows; the comparison runs below shared the machine with its
+   second half, so its later runs count some waiting. The wake runs came
+   first (667 to 811 s a corner), then the model (263 to 342 s), the
+   conversion runs (127 to 193 s each, eighteen of them across the
+   configurations), the start-up runs (146 to 174 s, twelve of them with
+   the fault) and the leakage samples (975 s for twenty).
+
+   Part of the rise is the machine. Commit da25e19, whose core's
+   conversion run took 45 s at tt in its recorded CI, took 121 s for the
+   same run here on a core of its own while CI ran on two others
+   (``signoff sim signoff/jq_core.toml conversion --corner tt``), against
+   157 s for this release in the same way, whose
+   schematic buffer in drawn fingers and extracted core add about 30%. Runs
+   side by side on more than four cores slowed each other by up to three
+   times, so CPU seconds were only compared within one batch, and the
+   simulator's own counters (accepted time points and Newton iterations,
+   from ``rusage all``) were read as well.
+
+   Each conversion run spent 79% of its time in device evaluation, at the
+   50 ps step ceiling (21552 accepted points and 86400 iterations in 1 us).
+   Three changes were taken: shorter runs where the window allowed it,
+   ngspice's device bypass, which reuses a device's last evaluation while
+   its terminal voltages move less than the tolerances, on the
+   large-signal transients, and a 100 ps step ceiling on the conversion and
+   wake runs. Side by side on the same 0.5 us conversion run at tt, bypass
+   took the device evaluation from 200 s to 118 s with the same number of
+   points. On the wake run at tt, with bypass, the 100 ps ceiling took the
+   run from 531 s to 359 s, 63329 to 34390 accepted points and 244454 to
+   161229 iterations, two runs side by side; in the first round the same
+   ceiling had made the wake run slower.
+
+   ============= ============================== ==============================
+   Bench         Before                         Now
+   ============= ============================== ==============================
+   conversion    1.0 us, window from 0.5 us     0.5 us, window from 0.25 us
+                 (two IF periods), 50 ps        (one IF period), 100 ps,
+                                                bypass
+   model         1.0 us transistor and model    0.5 us each, bypass on the
+                 runs                           transistor run
+   noise         1.0 us transient               0.5 us, bypass
+   wakeup        50 ps, steady run 0.7 us,      100 ps, steady run 0.5 us,
+                 reference over two IF periods  reference over one IF
+                                                period, bypass
+   linearity     0.25 us LO run                 the same, bypass
+   start-up      1.2 us and 0.3 us runs         the same, bypass
+   ============= ============================== ==============================
+
+   The new settings were run on the netlists of commit 8016e6e at the four
+   corners (``signoff sim signoff/jarrah_quad.toml BENCH --corner
+   tt,ss_cold,ss_hot,ff_hot`` and the conversion bench of
+   ``signoff/jq_core.toml``) against the figures of that commit's CI run.
+   The largest change of each figure, at the tolerances of the earlier
+   rounds:
+
+   ======================== =================== ============ ===========
+   Figure                   Largest change      Corner       Tolerance
+   ======================== =================== ============ ===========
+   gain_db                  -0.023 dB           ff_hot, core 0.05 dB
+   if_gain_db               -0.023 dB           ff_hot, core 0.05 dB
+   idd_ma                   +0.64 %             tt           1 %
+   nf_dsb_db                +0.008 dB           ss_cold      0.1 dB
+   nf_dsb_500k_db           +0.011 dB           ss_cold      0.1 dB
+   iip3_dbm                 -0.048 dB           ss_hot       0.3 dB
+   gain_error_db            +0.012 dB           ss_hot       0.05 dB
+   start_us                 -0.0003 us          ff_hot       0.02 us
+   wake_us                  0                   all          0.02 us
+   ======================== =================== ============ ===========
+
+   The conversion figures are those of the 100 ps runs with bypass; bypass
+   alone moved the gains by up to 0.021 dB and the 100 ps ceiling alone by
+   up to 0.02 dB. The wake time was compared in three trials: with bypass
+   and with pd falling at 0.05 us against the same run without bypass (the
+   same wake time at every corner, the quad-gate extremes within 8.7 mV),
+   with the 100 ps ceiling alone at tt, ss_cold and ss_hot (the same wake
+   time), and with bypass at tt at both ceilings and at ff_hot at 100 ps
+   against the CI run (the same wake time, the reference within 0.33%). At
+   100 ps the quad-gate extremes read further out, by up to 40 mV low and
+   53 mV high (ff_hot), which errs toward
+   the limits of the I/Q variant's gate rows, so the ceiling was taken for
+   the wake run too. The earlier fall of pd in the first trial shortened
+   the wake time at tt by one step of the measurement (0.5 to 0.4375 us),
+   because the macro then wakes from a shorter stay in power-down, so pd
+   still falls at 0.2 us. The sink margin of the core's run moved by at
+   most 14.5 mV (tt) and the Gm device's saturation margin in the noise
+   bench by 1.2 mV (ss_hot).
+
+   Two trials were not taken. Bypass in the power-down bench turned the
+   supply current of 1.4 nA at tt into -0.149 uA and the gate ripple of
+   0.4 uV into 0.4 mV, and in the leakage bench it moved single samples by
+   up to 1.5 dB (the worst by 0.23 dB), so neither uses it. A leakage run
+   of 150 ns, which leaves 50 ns to settle before its 43 LO periods, read
+   sample 2 at -76.4 dBm against -80.0 dBm, so the run stays at 200 ns.
