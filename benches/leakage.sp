@@ -14,8 +14,9 @@ xlo lo_p lo_n 0 jq_lo_source amp=0.2 freq=429.92meg
 xdut vdd 0 pd rf_p rf_n lo_p lo_n if_p if_n jarrah_quad
 xload if_p if_n jq_if_load
 
-* no device bypass here: it moved single samples by up to 1.5 dB
-.tran 20p 200n 0 50p
+* no device bypass here: it moved single samples by up to 1.5 dB. The 100 ps
+* step moved the worst sample by 0.26 dB against 50 ps
+.tran 20p 200n 0 100p
 .save v(rf_p) v(rf_n)
 
 * with the emf at zero, each leg's voltage is the drop across its 100 ohm

@@ -1017,6 +1017,15 @@ Simulator settings, third round
    most 14.5 mV (tt) and the Gm device's saturation margin in the noise
    bench by 1.2 mV (ss_hot).
 
+   The leakage samples were run at a 100 ps step ceiling too (``signoff
+   sim signoff/jarrah_quad.toml leakage --corner tt --samples 20``, against
+   the twenty samples of the CI run of commit a52446c): the worst, sample 2,
+   moved from -79.98 to -79.72 dBm, within the 1 dB tolerance, and the
+   samples within 10 dB of it by up to 1.5 dB (sample 5, -88.8 to
+   -87.3 dBm). With the other settings above, CI of commit a52446c took
+   101.2 CPU-minutes, just over the budget, so the leakage runs take that
+   ceiling.
+
    Two trials were not taken. Bypass in the power-down bench turned the
    supply current of 1.4 nA at tt into -0.149 uA and the gate ripple of
    0.4 uV into 0.4 mV, and in the leakage bench it moved single samples by
