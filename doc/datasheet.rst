@@ -161,16 +161,17 @@ taken over the four corners.
 Characteristics
 ---------------
 
-This table still holds the figures of the release in which only jq_core was
-drawn, with the other blocks as schematics; it has not yet been brought up to
-date from the sign-off runs of this release, whose figures with every block
-drawn stand in the README's results and, for the macro's flat extraction, in
-the receiver characteristics below. Each figure names its source: "extraction" for jq_core extracted from its
-layout (capacitance only) with the other blocks as schematics, "schematic"
-for a schematic estimate, and "model" for the Verilog-A model. The runs are
-``signoff run signoff/jarrah_quad.toml`` of this release (the sign-off run),
-``signoff run signoff/jq_core.toml`` (the core's run) and ``make twotone``,
-which runs the twotone bench on the extracted core at the four corners.
+Each figure names its source: "extraction" for the five drawn blocks
+extracted from their layouts (capacitance only) and joined by the top
+level with the top cell's extracted wiring, "schematic" for a schematic
+estimate, and "model" for the Verilog-A model fitted on the extracted
+blocks. The runs are ``signoff run signoff/jarrah_quad.toml`` of this
+release (the sign-off run), ``signoff run signoff/jq_core.toml`` (the core's
+run, with the other blocks as schematics), ``signoff run
+signoff/jarrah_quad_macro.toml`` (the top cell's run) and ``make twotone``,
+which runs the twotone bench at the four corners. The two-tone figures are
+those of the previous release, in which only jq_core was drawn, because
+``make twotone`` has not been run on the five drawn blocks yet.
 
 .. list-table::
    :header-rows: 1
@@ -185,36 +186,36 @@ which runs the twotone bench on the extracted core at the four corners.
      - Run
    * - Conversion gain, source EMF to IF pins, RF at -40 dBm
      - 5.74
-     - 7.28
-     - 7.69
+     - 7.38
+     - 7.72
      - dB
      - extraction
      - sign-off run, conversion
    * - Voltage conversion gain, source EMF to load nodes
      - 7.11
-     - 8.58
-     - 9.05
+     - 8.59
+     - 9.07
      - dB
      - extraction
-     - sign-off run, conversion; core's run
+     - sign-off run, conversion
    * - DSB noise figure, 4 MHz IF
      - 7.68
-     - 8.57
-     - 9.98
+     - 8.55
+     - 9.95
      - dB
-     - schematic estimate with extracted wiring
+     - schematic estimate with the core's extracted wiring
      - sign-off run, noise
    * - DSB noise figure, 500 kHz IF
-     - 8.09
-     - 8.89
-     - 10.45
+     - 8.07
+     - 8.88
+     - 10.41
      - dB
-     - schematic estimate with extracted wiring
+     - schematic estimate with the core's extracted wiring
      - sign-off run, noise
    * - IIP3, available power from 200 ohm, at the IF pins
-     - -0.79
-     - 1.47
-     - 3.07
+     - -1.39
+     - 1.49
+     - 3.11
      - dBm
      - model
      - sign-off run, linearity
@@ -223,12 +224,12 @@ which runs the twotone bench on the extracted core at the four corners.
      - 1.78
      - 3.17
      - dBm
-     - extraction
-     - ``make twotone``
+     - extraction of jq_core, other blocks as schematics
+     - ``make twotone``, previous release
    * - IIP3 at the load nodes
-     - -0.45
-     - 1.56
-     - 3.13
+     - -1.03
+     - 1.60
+     - 3.23
      - dBm
      - model
      - sign-off run, linearity
@@ -237,92 +238,99 @@ which runs the twotone bench on the extracted core at the four corners.
      - 2.07
      - 3.39
      - dBm
-     - extraction
-     - ``make twotone``
+     - extraction of jq_core, other blocks as schematics
+     - ``make twotone``, previous release
    * - Model gain error at the load nodes
-     - 0.07
-     - 0.15
-     - 0.17
+     - 0.11
+     - 0.16
+     - 0.19
      - dB
      - model against extraction
      - sign-off run, model
    * - Supply current
-     - 2.69
-     - 3.71
-     - 5.60
+     - 2.80
+     - 3.90
+     - 5.76
      - mA
      - extraction
      - sign-off run, conversion
    * - Power-down current, LO applied
-     - 0.0002
      - 0.0003
-     - 0.16
+     - 0.0014
+     - 0.91
      - uA
      - extraction
      - sign-off run, sleep
    * - Wake-up, pd falling to gain within 1 dB
      - 0.44
-     - 0.44
-     - 0.56
+     - 0.50
+     - 0.63
      - us
      - extraction
      - sign-off run, wakeup
    * - Bias start-up from the pd-high state
-     - 0.027
-     - 0.036
-     - 0.053
+     - 0.032
+     - 0.043
+     - 0.065
      - us
      - extraction
      - sign-off run, startup
    * - LO leakage into the 200 ohm source, worst of 20 mismatch samples
      -
-     - -82.9
+     - -79.7
      -
      - dBm
      - extraction, tt only
      - sign-off run, leakage
    * - IF buffer sink margin, V_DS - V_DSAT
-     - 0.18
-     - 0.54
-     - 0.68
+     - 0.16
+     - 0.51
+     - 0.63
      - V
-     - schematic
-     - sign-off run, conversion
+     - schematic buffer, extracted core
+     - core's run, conversion
    * - Limiter phase margin
-     - 71.3
-     - 79.0
-     - 88.6
+     - 68.9
+     - 78.1
+     - 87.3
      - deg
      - schematic
      - sign-off run, limiter_loop
    * - RF input resistance in parallel form, differential, 433.92 MHz
-     - 39.6
+     - 39.5
      - 43.2
      - 46.4
      - kohm
      - extraction
      - sign-off run, linearity
    * - RF input capacitance in parallel form, differential, 433.92 MHz
-     - 71.7
-     - 72.4
-     - 72.6
+     - 72.0
+     - 72.7
+     - 72.9
      - fF
      - extraction
      - sign-off run, linearity
    * - LO input impedance, real part, differential, 429.92 MHz
-     - 10.2
-     - 11.6
-     - 36.5
+     - -1.84
+     - 38.8
+     - 38.8
      - kohm
-     - schematic, small signal
+     - extraction, small signal
      - sign-off run, linearity
    * - LO input impedance, imaginary part, differential, 429.92 MHz
-     - -42.5
-     - 8.0
-     - 16.5
+     - -59.1
+     - -59.1
+     - -3.96
      - kohm
-     - schematic, small signal
+     - extraction, small signal
      - sign-off run, linearity
+   * - Area of the macro (jarrah_quad)
+     -
+     - 32745
+     -
+     - um2
+     - layout, 171.40 um by 191.05 um
+     - top cell's run
    * - Area of the drawn core (jq_core)
      -
      - 9625
@@ -333,19 +341,22 @@ which runs the twotone bench on the extracted core at the four corners.
 
 The supply current is specified at tt. The LO leakage is judged at tt on 20
 fixed-seed mismatch samples without trim. At 433.92 MHz the RF input is
-585 - j4997 ohm in series form at tt, so the 200 ohm source sees an almost
+581 - j4977 ohm in series form at tt, so the 200 ohm source sees an almost
 open port and delivers nearly its full EMF to the gates. The LO input is
-the limiter's self-biased first stage, whose small-signal impedance moves
-widely over the corners while staying far above 50 ohm. It is driven from a
-low-impedance source and needs no match.
+the limiter's self-biased first stage, an active input whose small-signal
+impedance moves widely over the corners; its real part is negative at
+ss_cold, while its magnitude stays above 21 kohm at every corner. It is
+driven from a low-impedance source and needs no match.
 
-The model's IIP3 lies within 0.80 dB of ``make twotone`` at every corner,
-at the IF pins and at the load nodes; it reads below the transistors except
-at ss_cold, where it is 0.52 dB above them at the IF pins. Its
-transconductor cubic is fitted over the small-signal span, which was chosen
-by that agreement, so the two-tone runs are not an independent check of it.
-Between the load nodes and the IF pins the transistors lose 0.46 dB of IIP3
-at ss_hot and at most 0.41 dB elsewhere.
+On the previous release the model's IIP3 lay within 0.80 dB of ``make
+twotone`` at every corner, at the IF pins and at the load nodes, and below
+the transistors except at ss_cold, where it was 0.52 dB above them at the IF
+pins. Its transconductor cubic is fitted over the small-signal span, which
+was chosen by that agreement, so the two-tone runs are not an independent
+check of it; the crossing runs recorded in the design notes are. That
+comparison has not been repeated with every block drawn, where the model's
+lowest IIP3 at the IF pins reads -1.39 dBm (ss_hot) against -0.79 dBm on
+the previous release.
 
 Receiver characteristics
 ------------------------

@@ -1024,7 +1024,8 @@ Simulator settings, third round
    samples within 10 dB of it by up to 1.5 dB (sample 5, -88.8 to
    -87.3 dBm). With the other settings above, CI of commit a52446c took
    101.2 CPU-minutes, just over the budget, so the leakage runs take that
-   ceiling.
+   ceiling, although in CI it saved little: the twenty samples took 507 s
+   against 516 s.
 
    Two trials were not taken. Bypass in the power-down bench turned the
    supply current of 1.4 nA at tt into -0.149 uA and the gate ripple of
@@ -1032,3 +1033,52 @@ Simulator settings, third round
    up to 1.5 dB (the worst by 0.23 dB), so neither uses it. A leakage run
    of 150 ns, which leaves 50 ns to settle before its 43 LO periods, read
    sample 2 at -76.4 dBm against -80.0 dBm, so the run stays at 200 ns.
+
+CPU time per run with every block drawn
+   CI of commit 9f533d4, pinned to two cores on a clean clone with an empty
+   HOME on an otherwise idle machine (``taskset -c 0,1 bash .ci/run``), was
+   green in 50.9 minutes of wall time and took 92.4 CPU-minutes (5482 s
+   user and 60 s system). CI of commit a52446c, which differs only in the
+   leakage bench's step ceiling, took 55.0 minutes and 101.2 CPU-minutes in
+   the same way, and most of that difference is the machine's spread from
+   run to run: the wake runs took 236 to 297 s a corner against 268 to
+   341 s, with the same deck. The run folders' spans, in seconds, add up to
+   5771 s, 4% over the measured CPU time; a folder's span counts one
+   single-threaded ngspice run at a time, and the faults rerun their rows in
+   folders of their own. A run's drc entry is the span of its DRC folder.
+
+   ======================================== ======== ======== ======== ========
+   Run                                      tt       ss_cold  ss_hot   ff_hot
+   ======================================== ======== ======== ======== ========
+   jq_core's run: conversion                36       42       44       44
+   jq_core's run: drc                       10
+   jq_lo_input's run: sleep                 40       32       33       24
+   jq_lo_input's run: drc                   9
+   jq_lo_driver's run: conversion           48       49       41       36
+   jq_lo_driver's run: drc                  9
+   jq_ifbuf's run: conversion               33       41       46       43
+   jq_ifbuf's run: drc                      9
+   jq_bias's run: startup                   103      95       92       87
+   jq_bias's run: fault startup_unconnected 79       69       68       83
+   jq_bias's run: drc                       10
+   top cell's run: conversion               42       -        -        -
+   top cell's run: drc                      11
+   model                                    119      115      89       106
+   startup                                  126      128      104      128
+   conversion                               43       45       39       40
+   noise                                    73       68       71       77
+   linearity                                114      108      83       92
+   wakeup                                   236      277      287      297
+   sleep                                    45       46       42       31
+   leakage                                  507 (20)
+   limiter_loop                             1        0        0        0
+   fault quad_pair_crossed                  49       -        -        -
+   fault gm_replica_full_unit               111      253      224      189
+   ======================================== ======== ======== ======== ========
+
+   The same release on this machine runs slower than the figures of the
+   plan's budget were measured. The conversion run of commit da25e19 at tt,
+   45 s in its recorded CI, took 77 s alone on an idle machine and 121 s
+   beside two busy cores, so the 92.4 CPU-minutes here would be nearer 55
+   on the machine of that record. Runs side by side on more cores slow each
+   other, so the table's seconds hold only for two runs at a time.

@@ -260,7 +260,12 @@ bench or part does not exist yet, and such an item stands in
      - Met. CI pinned to two cores on a clean clone with an empty HOME took
        21.9 minutes and 42.6 CPU-minutes at commit d3f9a0c (aim 50). Design
        notes, "Simulator settings and run lengths (R3-2)" and "CPU time per
-       run".
+       run". With every block drawn, CI took 111 minutes and 208.7
+       CPU-minutes at commit 8016e6e; after a third round of settings it
+       took 50.9 minutes and 92.4 CPU-minutes at commit 9f533d4 (55.0 and
+       101.2 at a52446c, the spread of this machine). Design notes,
+       "Simulator settings, third round" and "CPU time per run with every
+       block drawn".
    * - R3-3
      - The extraction gave 12.6 fF from d_p to out_n against 9.6 to 9.8 fF
        for the other drain-output pairs, and 3.4 fF from out_p to the LO

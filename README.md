@@ -72,41 +72,42 @@ check and the typical gain on its flat extraction.
 
 | Row | Limit | Result, worst corner | Range over corners | Netlist |
 |---|---|---|---|---|
-| conversion gain to the IF pins, tt (function_tt) | at least 3 dB | 7.39 dB | tt only | extracted blocks |
-| conversion gain to the IF pins (function) | at least 3 dB | 5.75 dB at ss_hot | 5.75 to 7.73 dB | extracted blocks |
-| voltage conversion gain at the load nodes (gain) | at least 6 dB | 7.12 dB at ss_hot | 7.12 to 9.08 dB | extracted blocks |
+| conversion gain to the IF pins, tt (function_tt) | at least 3 dB | 7.38 dB | tt only | extracted blocks |
+| conversion gain to the IF pins (function) | at least 3 dB | 5.74 dB at ss_hot | 5.74 to 7.72 dB | extracted blocks |
+| voltage conversion gain at the load nodes (gain) | at least 6 dB | 7.11 dB at ss_hot | 7.11 to 9.07 dB | extracted blocks |
 | DSB noise figure at 4 MHz (nf_dsb) | at most 15 dB | 9.95 dB at ss_hot | 7.68 to 9.95 dB | schematics with the core's extracted wiring, estimate |
-| DSB noise figure at 500 kHz (nf_dsb_500k, stretch) | at most 18 dB | 10.41 dB at ss_hot | 8.06 to 10.41 dB | schematics with the core's extracted wiring, estimate |
-| IIP3 at the IF pins (iip3) | at least -8 dBm | -1.34 dBm at ss_hot | -1.34 to 3.12 dBm | model, fitted on the extracted blocks |
-| model against transistors (model_gain) | at most 0.5 dB | 0.18 dB at ff_hot | 0.10 to 0.18 dB | model against the extracted blocks |
-| supply current (supply, supply_stretch) | at most 6 mA, stretch 4 mA | 3.87 mA | tt only | extracted blocks |
+| DSB noise figure at 500 kHz (nf_dsb_500k, stretch) | at most 18 dB | 10.41 dB at ss_hot | 8.07 to 10.41 dB | schematics with the core's extracted wiring, estimate |
+| IIP3 at the IF pins (iip3) | at least -8 dBm | -1.39 dBm at ss_hot | -1.39 to 3.11 dBm | model, fitted on the extracted blocks |
+| model against transistors (model_gain) | at most 0.5 dB | 0.19 dB at ff_hot | 0.11 to 0.19 dB | model against the extracted blocks |
+| supply current (supply, supply_stretch) | at most 6 mA, stretch 4 mA | 3.90 mA | tt only | extracted blocks |
 | wake-up (wake) | at most 2 us | 0.63 us at ss_cold | 0.44 to 0.63 us | extracted blocks |
 | power-down current with LO (pd_current) | at most 5 uA | 0.91 uA at ff_hot | 0.0003 to 0.91 uA | extracted blocks |
-| LO leakage, worst of 20 mismatch samples (lo_leakage) | at most -55 dBm | -80.0 dBm (sample 2) in the first 18 samples, all 20 met | tt only | extracted blocks |
-| bias start-up (bias_startup), limiter phase margin (limiter_pm) | 1 us, 45 deg | met in the whole-macro run (figures in its report, not copied here) | | extracted blocks; schematic of the first stage |
+| LO leakage, worst of 20 mismatch samples (lo_leakage) | at most -55 dBm | -79.7 dBm (sample 2) | tt only | extracted blocks |
+| bias start-up (bias_startup) | at most 1 us | 0.065 us at ss_cold | 0.032 to 0.065 us | extracted blocks |
+| limiter phase margin (limiter_pm) | at least 45 deg | 68.9 deg at ss_cold | 68.9 to 87.3 deg | schematic of the first stage |
 
 Each block's run and the top cell's run hold one row on the drawn block:
 
 | Run | Row | Limit | Result, worst corner | Range over corners | Netlist |
 |---|---|---|---|---|---|
-| `signoff/jq_core.toml` | gain | at least 6 dB | 7.13 dB at ss_hot | 7.13 to 9.09 dB | jq_core extracted |
+| `signoff/jq_core.toml` | gain | at least 6 dB | 7.11 dB at ss_hot | 7.11 to 9.08 dB | jq_core extracted |
 | `signoff/jq_lo_input.toml` | pd_current | at most 5 uA | 0.88 uA at ff_hot | 0.00025 to 0.88 uA | jq_lo_input and jq_core extracted |
-| `signoff/jq_lo_driver.toml` | gain | at least 6 dB | 7.12 dB at ss_hot | 7.12 to 9.08 dB | jq_lo_driver and jq_core extracted |
-| `signoff/jq_ifbuf.toml` | function | at least 3 dB | 5.75 dB at ss_hot | 5.75 to 7.73 dB | jq_ifbuf and jq_core extracted |
+| `signoff/jq_lo_driver.toml` | gain | at least 6 dB | 7.09 dB at ss_hot | 7.09 to 9.06 dB | jq_lo_driver and jq_core extracted |
+| `signoff/jq_ifbuf.toml` | function | at least 3 dB | 5.74 dB at ss_hot | 5.74 to 7.73 dB | jq_ifbuf and jq_core extracted |
 | `signoff/jq_bias.toml` | bias_startup | at most 1 us | 0.065 us at ss_cold | 0.032 to 0.065 us | jq_bias and jq_core extracted |
-| `signoff/jarrah_quad_macro.toml` | function_tt | at least 3 dB | 7.39 dB | tt only | the macro extracted flat |
+| `signoff/jarrah_quad_macro.toml` | function_tt | at least 3 dB | 7.38 dB | tt only | the macro extracted flat |
 
 The model's parameters come from block simulations of the run's own netlist
 at the same corner, inside the linearity and model benches
 (`benches/model_fit.tcl`). The linearity bench also prints the model's IIP3
-at the load nodes (-0.98 dBm at worst, ss_hot) and the RF and LO input impedances. The
+at the load nodes (-1.03 dBm at worst, ss_hot) and the RF and LO input impedances. The
 noise figure is an estimate, because ngspice has no periodic noise analysis.
 The noise bench combines .noise runs at a steady point (quad gates held at
 the LO high and low levels measured in a transient) and at the crossing
 level, weighted by the switching window. The supply current at the other
-corners is 2.80 mA (ss_cold), 5.03 mA (ss_hot) and 5.73 mA (ff_hot); the specification bounds it at tt only. The
+corners is 2.80 mA (ss_cold), 5.04 mA (ss_hot) and 5.76 mA (ff_hot); the specification bounds it at tt only. The
 core's run prints the IF buffer's sink margin V_DS - V_DSAT on the buffer's
-schematic, 0.17 V at worst (ss_hot); the extraction is capacitance only, so the
+schematic, 0.16 V at worst (ss_hot); the extraction is capacitance only, so the
 drawn buffer keeps the same operating point.
 
 The planted faults are caught: in the sign-off run the LO pair crossed in the
@@ -118,10 +119,11 @@ unconnected (bias_startup); in the core's run one load resistor drawn a
 segment short (LVS).
 
 The noise bench also prints the design margins of the plan: the conducting
-switch keeps V_DS - V_DSAT - 0.1 V of at least 0.032 V, and the Gm
-device keeps V_DS - V_DSAT of at least 0.013 V (both at ss_hot) at the LO crossing. The
-quad gates stay between -0.20 V (ss_hot) and 1.74 V (ff_hot) through power-down
-and wake-up.
+switch keeps V_DS - V_DSAT - 0.1 V of at least 0.033 V, and the Gm
+device keeps V_DS - V_DSAT of at least 0.012 V (both at ss_hot) at the LO crossing. The
+quad gates stay between -0.20 V (ss_hot) and 1.80 V (ff_hot) through power-down
+and wake-up; the wake run's 100 ps step reads these extremes up to 55 mV further
+out than a 50 ps step.
 
 The characteristics that a receiver team asks for are run by `make
 characteristics` on the macro's flat extraction at the four corners, outside
@@ -134,20 +136,16 @@ four crossings of the specification's ranges) and `make crossing-linearity`
 (the model against the two-tone runs at the crossings) are recorded in
 `doc/design_notes.rst`, with the release that each ran on.
 
-CI of the final commit, `.ci/run` on a clean clone beside the checkout with
-an empty HOME, pinned to four cores (`taskset -c 0-3`) while the supply
-ripple runs used the other four, passed the tests (204) and every block run
-and the top cell's run with SIGNOFF PASS; its whole-macro run had finished the
-conversion, linearity, noise and model benches at the four corners (figures
-above) and then read SIGNOFF PASS too: the run exited 0 in 49.2 minutes of wall time and took 164.9 CPU-minutes (user plus system) on the loaded machine. The start-up and limiter rows and
-the last two leakage samples are those of that run once it ends. An
-earlier CI run pinned to two cores (commit bdc7e75) passed every block run
-and the top cell's run in 26.5 minutes and stopped in the whole-macro run,
-whose linearity bench refused the LO port's negative conductance at ss_cold
-(design notes, "LO input conductance below zero"). Neither run was made on a
-quiet machine, so their times are not the budget's measure; the CPU time per
-run folder is recorded in `doc/design_notes.rst`, and the whole CI's CPU
-time with every block drawn has not been measured on a quiet machine yet.
+CI of commit 9f533d4, whose later commits change only the records, ran
+`.ci/run` on a clean clone beside the checkout with an empty HOME, pinned to
+two cores (`taskset -c 0,1 bash .ci/run`) on an otherwise idle machine. It
+passed the tests (204) and all seven sign-off runs with SIGNOFF PASS in 50.9
+minutes of wall time and 92.4 CPU-minutes (user plus system), within the
+plan's 100. The figures above are those of that run. CI of the commit before,
+with the same figures but the leakage samples, took 55.0 minutes and 101.2
+CPU-minutes, which shows this machine's spread from run to run. The simulator settings
+behind that time were chosen by comparison with tighter ones, and the CPU
+time of each run is tabled, in `doc/design_notes.rst`.
 
 `signoff/pending` holds no row of any sign-off run. It lists, under a key of
 the project's own that signoff does not judge, the one part that is not built
