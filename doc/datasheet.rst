@@ -599,6 +599,6 @@ symmetric layout. The noise figure is an estimate from .noise at two
 operating points on the blocks' schematics with the core's extracted wiring,
 because ngspice has no periodic noise analysis. The crossings of the
 specification's ranges (ss with high R at 125 C, ff at 125 C and 1.62 V, ff
-with high R at -40 C, ss at 1.98 V and -40 C) were last run by ``make
-crossings`` on the release in which only jq_core was drawn, and every row
-held there; they have not been run on the drawn blocks.
+with high R at -40 C, ss at 1.98 V and -40 C) were run by ``make
+crossings`` on the five drawn blocks, and every row held there but the
+stretch supply row, which the specification bounds at tt alone.

@@ -296,6 +296,27 @@ start-up injector carried at most 1.8e-5 uA at the end of any start-up run.
 Before the repair of the IF buffer the IF gain read 6.88 dB at ss_hot_high
 and 6.03 dB at ff_hot_low_vdd.
 
+With every block drawn, ``make crossings`` was run again on the tree of
+commit 9f533d4, in a clean clone, with every run as the target gives it.
+Every run exited 0, and every row held except the stretch row
+supply_stretch at ff_hot_low_vdd (4.97 mA) and ss_cold_low (4.15 mA),
+which the specification bounds at tt alone. The wake runs use the 100 ps
+step of this release.
+
+=============== ========= ========= ====== ======== ========= ======== ============
+Crossing        IF gain   gain      supply start-up phase     pd       wake-up
+                (dB)      (dB)      (mA)   (us)     margin    current  (us)
+=============== ========= ========= ====== ======== ========= ======== ============
+ss_hot_high     7.08      8.48      3.97   0.062    72.3 deg  0.047 uA 0.50
+ff_hot_low_vdd  6.46      7.68      4.97   0.044    86.4 deg  0.758 uA 0.44
+ff_cold_high    8.70      9.81      3.44   0.031    86.4 deg  0.0005   0.56
+ss_cold_low     7.33      8.46      4.15   0.036    70.6 deg  0.0004   0.44
+=============== ========= ========= ====== ======== ========= ======== ============
+
+The load common mode stayed between 1.01 V (ss_hot_high) and 1.55 V
+(ff_cold_high), and the quad gates between -0.24 V (ss_cold_low) and
+1.70 V (ss_cold_low) through power-down and wake-up.
+
 Model
 -----
 
