@@ -493,6 +493,10 @@ under the 1.95 V to which the kit documents its 1.8 V devices.
 Curves
 ------
 
+The curves were drawn from runs made on the drawn blocks before the third
+round of simulator settings (design notes, "Simulator settings, third
+round"), which moved no row's figure by more than 0.05 dB.
+
 .. image:: plot_gain_if.png
 
 Conversion gain of the model at tt against the IF frequency, at the load
