@@ -495,7 +495,7 @@ Curves
 
 The curves were drawn from runs made on the drawn blocks before the third
 round of simulator settings (design notes, "Simulator settings, third
-round"), which moved no row's figure by more than 0.05 dB.
+round"), which moved the gains, noise figures and IIP3 by at most 0.05 dB.
 
 .. image:: plot_gain_if.png
 
