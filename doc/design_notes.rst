@@ -1009,8 +1009,8 @@ Simulator settings, third round
    ======================== =================== ============ ===========
    Figure                   Largest change      Corner       Tolerance
    ======================== =================== ============ ===========
-   gain_db                  -0.023 dB           ff_hot, core 0.05 dB
-   if_gain_db               -0.023 dB           ff_hot, core 0.05 dB
+   gain_db                  -0.027 dB           tt, buffer   0.05 dB
+   if_gain_db               -0.026 dB           ss_hot, lo   0.05 dB
    idd_ma                   +0.64 %             tt           1 %
    nf_dsb_db                +0.008 dB           ss_cold      0.1 dB
    nf_dsb_500k_db           +0.011 dB           ss_cold      0.1 dB
@@ -1020,7 +1020,11 @@ Simulator settings, third round
    wake_us                  0                   all          0.02 us
    ======================== =================== ============ ===========
 
-   The conversion figures are those of the 100 ps runs with bypass; bypass
+   The conversion figures of the block runs (core, lo for jq_lo_driver's run,
+   buffer for jq_ifbuf's run) and of the top cell's run were compared
+   between the CI runs of commits 8016e6e and 9f533d4, on the same
+   netlists; the power-down current of jq_lo_input's run did not move. The
+   conversion figures are those of the 100 ps runs with bypass; bypass
    alone moved the gains by up to 0.021 dB and the 100 ps ceiling alone by
    up to 0.02 dB. The wake time was compared in three trials: with bypass
    and with pd falling at 0.05 us against the same run without bypass (the
