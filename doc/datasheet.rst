@@ -540,12 +540,14 @@ Power-down and wake-up
 ----------------------
 
 With pd high every bias current stops, the limiter outputs rest low, and the
-coupling capacitors hold about 0 V, so the quad gates stay between -0.17 V
-and 1.73 V through power-down and wake-up. The macro then draws 0.16 uA at
+coupling capacitors hold about 0 V, so the quad gates stay between -0.20 V
+and 1.80 V through power-down and wake-up. The macro then draws 0.91 uA at
 most (ff_hot, 1.98 V, 125 C, with the LO applied). When pd falls the bias
-loop is started by its injector within 0.053 us, and the IF reaches 1 dB of
-its final amplitude within 0.56 us (ss_cold). The start-up injector turns
-itself off once the loop runs.
+loop is started by its injector within 0.065 us, and the IF reaches 1 dB of
+its final amplitude within 0.63 us (ss_cold). The start-up injector turns
+itself off once the loop runs. These figures come from the sign-off run, the
+gate levels and the wake-up time from its wakeup bench, the current from its
+sleep bench and the start-up time from its startup bench.
 
 Behavioural model
 -----------------
